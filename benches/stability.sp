@@ -1,0 +1,124 @@
+stability bench of the ADC input filter
+* ---------------------------------------------------------------------------
+* stability.sp    loop margins of the conveyors and the servo
+* ---------------------------------------------------------------------------
+
+.include $ROOT/top/aafilter.spice
+
+* bench settings, fast = 1 for the 10 MHz range
+.param fast   = 1
+.param level  = 1
+.param loop   = 1
+.param vin_dc = {level == 0 ? 0.3 : (level == 1 ? vdd/2 : vdd - 0.3)}
+
+* supplies and reference
+vvdd   vdd   0     {vdd}
+vvddl  vddl  0     {vddl}
+iref   vdd   iref  10u
+rref   vdd   iref  10meg
+
+* range select
+vrange rsel  0     {fast*vddl}
+rrange rsel  range 1k
+
+* input
+vin    src   0     {vin_dc}
+rin    src   in    50
+
+* device under test, core with its sense pins brought out
+xdut   in out range iref vdd vddl 0 x1 xs1 x2 xs2 xs3 os aafilter_core
+cload  out   0     5p
+
+* loop breaks, closed at DC; only the selected one is opened
+lbreak1  x1   xs1  {loop == 1 ? 1e9 : 1e-12}
+lbreak2  x2   xs2  {loop == 2 ? 1e9 : 1e-12}
+lbreak3  out  xs3  {loop == 3 ? 1e9 : 1e-12}
+lbreak4  out  os   {loop == 4 ? 1e9 : 1e-12}
+
+* Injection capacitors of the closed loops are made negligible, because a
+* large one would tie its sense pin and driver to AC ground through vprobe.
+vprobe   probe 0    dc 0 ac 1
+cinject1 probe xs1  {loop == 1 ? 1 : 1e-18}
+cinject2 probe xs2  {loop == 2 ? 1 : 1e-18}
+cinject3 probe xs3  {loop == 3 ? 1 : 1e-18}
+cinject4 probe os   {loop == 4 ? 1 : 1e-18}
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(x1) v(xs1) v(x2) v(xs2) v(out) v(xs3) v(os)
+
+set drivers = ( x1 x2 out out )
+set senses  = ( xs1 xs2 xs3 os )
+set loops   = ( conveyor1 conveyor2 conveyor3 servo )
+
+foreach number 1 2 3 4
+  alterparam loop = $number
+  set driver = $drivers[$number]
+  set sense  = $senses[$number]
+  set name   = $loops[$number]
+  foreach sel 1 0
+    alterparam fast = $sel
+    let level = 0
+    foreach height low mid high
+      alterparam level = $&level
+      reset
+      ac dec 50 1 10g
+
+      let gain   = -v($driver)/v($sense)
+      let size   = mag(gain)
+      let phase  = cph(gain)*180/pi
+      let count  = length(size)
+      let index  = vector(count)
+
+* Every unity crossing is checked and the smallest margin kept, because the
+* servo lifts |T| of the conveyor 3 loop through 1 near its own crossover,
+* well below the conveyor's crossover.
+      let above  = size gt 1
+      let apart  = abs(above[1,$&count - 1] - above[0,$&count - 2]) eq 0
+      let l0     = log10(size[0,$&count - 2])
+      let l1     = log10(size[1,$&count - 1])
+      let p0     = phase[0,$&count - 2]
+      let p1     = phase[1,$&count - 1]
+      let angle  = p0 + (p1 - p0)*(0 - l0)/((l1 - l0)*(apart eq 0) + apart)
+      let angle  = angle - 360*floor((angle + 180)/360)
+      let margin = (180 - abs(angle))*(apart eq 0) + 1e3*apart
+      let pm     = vecmin(margin)
+      let after  = vector(count - 1) + 1
+
+* Gain margin at each pass of the phase through -180 degrees (mod 360) above
+* the last unity crossing, smallest kept. Without such a pass it is taken at
+* 10 GHz. A loop with no unity crossing prints 0 for both margins, so it fails.
+      let last  = vecmax(after*(apart eq 0))
+      let turn  = floor((phase + 180)/360)
+      let t0    = turn[0,$&count - 2]
+      let t1    = turn[1,$&count - 1]
+      let pass  = (abs(t1 - t0) gt 0)*(after gt last)
+      let edge  = 360*((t1 gt t0)*t1 + (t0 ge t1)*t0) - 180
+      let part  = (edge - p0)/((p1 - p0)*pass + (pass eq 0))
+      let drop  = -20*(l0 + (l1 - l0)*part)*pass + 1e3*(pass eq 0)
+      let gm    = -20*log10(size[$&count - 1])
+      if vecmin(drop) < gm
+        let gm = vecmin(drop)
+      end
+      if last eq 0
+        let pm = 0
+        let gm = 0
+      end
+
+      if $sel eq 1
+        echo "loop $name, 10 MHz range, input $height"
+      else
+        echo "loop $name, 1 MHz range, input $height"
+      end
+      echo "pm_deg = $&pm"
+      echo "gm_db = $&gm"
+      let level = level + 1
+      destroy all
+    end
+  end
+end
+.endc
+
+.end
