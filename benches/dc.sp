@@ -11,7 +11,8 @@ dc bench of the ADC input filter
 * supplies and reference
 vvdd   vdd   0     {vdd}
 vvddl  vddl  0     {vddl}
-iref   vdd   iref  10u
+* PWL because the supply ramp of the fallback operating point zeroes a DC-only source
+iref   vdd   iref  pwl(0 10u 1 10u)
 rref   vdd   iref  10meg
 
 * range select
@@ -45,9 +46,13 @@ foreach sel 1 0
 * sweep in 0.1 V steps up to the window top
   dc vin 0.3 $top 0.1
   let count = length(v(out))
-  let last  = v(src)[$&count - 1]
-  let rise  = v(out)[1,$&count - 1] - v(out)[0,$&count - 2]
-  let run   = v(src)[1,$&count - 1] - v(src)[0,$&count - 2]
+  let final = count - 1
+  let prior = count - 2
+  set final = "$&final"
+  set prior = "$&prior"
+  let last  = v(src)[$final]
+  let rise  = v(out)[1,$final] - v(out)[0,$prior]
+  let run   = v(src)[1,$final] - v(src)[0,$prior]
   let chord = rise/run
   let low   = vecmin(chord)
   let high  = vecmax(chord)

@@ -27,7 +27,8 @@ function bench of the ADC input filter
 * supplies and reference
 vvdd   vdd   0     {vdd}
 vvddl  vddl  0     {vddl}
-iref   vdd   iref  10u
+* PWL because the supply ramp of the fallback operating point zeroes a DC-only source
+iref   vdd   iref  pwl(0 10u 1 10u)
 rref   vdd   iref  10meg
 
 * range select: 10 MHz, 1 MHz, 10 MHz, 1 MHz
