@@ -27,17 +27,17 @@ T {1.15 k section} 1240 -120 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R1 w=1u l=4.16u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l8 sig_type=std_logic lab=TH}
 C {lab_pin.sym} 1300 30 0 0 {name=l9 sig_type=std_logic lab=B}
-T {9.36 k section, bypassed in the 10 MHz range} 2140 -120 0 0 0.5 0.5 {}
-C {sg13g2_pr/rppd.sym} 2200 0 0 0 {name=R2 w=1u l=8.78u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {8.83 k section, bypassed in the 10 MHz range} 2140 -120 0 0 0.5 0.5 {}
+C {sg13g2_pr/rppd.sym} 2200 0 0 0 {name=R2 w=1u l=8.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 -30 0 0 {name=l10 sig_type=std_logic lab=A}
 C {lab_pin.sym} 2200 30 0 0 {name=l11 sig_type=std_logic lab=N1}
-C {sg13g2_pr/rppd.sym} 2200 140 0 0 {name=R3 w=1u l=8.78u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 140 0 0 {name=R3 w=1u l=8.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 110 0 0 {name=l12 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 2200 170 0 0 {name=l13 sig_type=std_logic lab=N2}
-C {sg13g2_pr/rppd.sym} 2200 280 0 0 {name=R4 w=1u l=8.78u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 280 0 0 {name=R4 w=1u l=8.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 250 0 0 {name=l14 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 2200 310 0 0 {name=l15 sig_type=std_logic lab=N3}
-C {sg13g2_pr/rppd.sym} 2200 420 0 0 {name=R5 w=1u l=8.78u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 420 0 0 {name=R5 w=1u l=8.28u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 390 0 0 {name=l16 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 2200 450 0 0 {name=l17 sig_type=std_logic lab=TH}
 T {wire loads} 3040 -120 0 0 0.5 0.5 {}

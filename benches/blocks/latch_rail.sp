@@ -40,18 +40,18 @@ cload  out   0     5p
 set num_threads=1
 optran 0 1 1 10n 20u 10u
 save v(out) v(in) v(xcore.n1)
-foreach case low high none
-  if $case eq low
+foreach case 1 2 3
+  if $case = 1
     alterparam offset = -5m
     alterparam start = 0
     alterparam stop = 1
   end
-  if $case eq high
+  if $case = 2
     alterparam offset = 5m
     alterparam start = 3.3
     alterparam stop = 2.3
   end
-  if $case eq none
+  if $case = 3
     alterparam offset = 0
     alterparam start = 0
     alterparam stop = 1
@@ -61,7 +61,7 @@ foreach case low high none
   meas tran out_end find v(out) at=40u
   meas tran in_end find v(in) at=40u
   let error_mv = (out_end - in_end) * 1000
-  echo "case $case"
+  echo "case $case (1: offset -5 mV from VSS, 2: +5 mV from VDD, 3: no offset from VSS)"
   echo "rail_error_mv = $&error_mv"
 end
 .endc

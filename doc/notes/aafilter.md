@@ -6,7 +6,7 @@ Every cell converged alone, but the whole filter missed a plain Newton operating
 
 ## 2 Cutoff moved by the conveyors
 
-With the resistors of the plan (2.45 kOhm and 9.17 kOhm) the cutoff at tt came out at 6.0 to 6.2 MHz. Two causes add up. The balance networks that match CCII2's Miller current raise C1, C1' and C2 by a third, and the conveyors' closed-loop bandwidth of about 25 MHz adds phase lag in the section. The resistors keep the ratio of 4 to 15 and were scaled to 1.15 kOhm and 4.30 kOhm in the 10 MHz range. In the 1 MHz range the same scaling gave 1.5 MHz, because the conveyors add less lag there, so that range uses 10.5 kOhm and 39.4 kOhm (ratio 9.2 instead of 5). The cutoff then moves by about 14 % across the three input levels, because the conveyors' bandwidth changes with the input pair handover. A wider conveyor bandwidth is the fix, and the 10 MHz window at typical stays open until then.
+With the resistors of the plan (2.45 kOhm and 9.17 kOhm) the cutoff at tt came out at 6.0 to 6.2 MHz. Two causes add up. The balance networks that match CCII2's Miller current raise C1, C1' and C2 by a third, and the conveyors' closed-loop bandwidth of about 25 MHz adds phase lag in the section. The resistors keep the ratio of 4 to 15 and were scaled to 1.15 kOhm and 4.30 kOhm in the 10 MHz range. In the 1 MHz range the same scaling gave 1.5 MHz, because the conveyors add less lag there, so that range uses 10.0 kOhm and 37.4 kOhm (ratio 8.7 instead of 5). The cutoff then moves by about 14 % across the three input levels, because the conveyors' bandwidth changes with the input pair handover. A wider conveyor bandwidth is the fix, and the 10 MHz window at typical stays open until then.
 
 ## 3 Resistor bank taps
 
