@@ -40,7 +40,25 @@ The analog top level, aafilter, has the following pins.
 
 ## 3 Results
 
-RESULTS_TABLE
+The table below lists every locked row at the corners that the sign-off run covers. All figures come from `signoff run signoff/aafilter.toml` on the schematic netlists at commit 90f5d24 (no layout is extracted yet). Where a row holds several cases (input levels, steps, loops), the worst case is given.
+
+| Row | Limit | tt | Worst corner | Status |
+|-----|-------|----|--------------|--------|
+| Cutoff, 10 MHz range (ac.fc10_mhz) | 9.5 to 10.5 MHz at tt, 7.5 to 12.5 MHz | 9.74 to 10.95 MHz | 14.50 MHz (ff_cold) | Missed |
+| Cutoff, 1 MHz range (ac.fc1_mhz) | 0.95 to 1.05 MHz at tt, 0.75 to 1.25 MHz | 0.990 to 1.001 MHz | 0.815 MHz (ss_hot), 1.234 MHz (ff_cold) | Met |
+| DC gain, 10 MHz range (dc.gain10) | 0.98 to 1.01 | 0.9999 to 1.0019 | 1.0038 (ff_hot) | Not measured at four corners, because the same run holds the failing 1 MHz sweep |
+| DC gain, 1 MHz range (dc.gain1) | 0.98 to 1.01 | no value | 0.9991 to 1.0013 (ff_hot only) | Not measured at four corners |
+| THD, 2.4 Vpp 100 kHz (thd.thd10_db) | -50 dB, stretch -60 dB at tt | -59.4 dB | -57.3 dB (ss_hot) | Met, stretch missed by 0.6 dB |
+| Settling, 10 MHz range (settle10.t10_ns) | 300 ns | 214 ns to over 3000 ns | over 3000 ns | Missed |
+| Settling, 1 MHz range (settle1.t1_ns) | 3000 ns | over 15000 ns | over 15000 ns | Missed |
+| Offset, 10 MHz range, three sigma (offset.os10_*) | 15 mV | 1.7 mV (low, mid), 15.0 mV (high) | tt only | Missed at VDD - 0.3 V |
+| Offset, 1 MHz range, three sigma (offset.os1_*) | 15 mV | 96 mV | tt only | Missed |
+| Noise, 1 kHz to 100 MHz (noise.vn10_uv) | 250 uV | 199 uV | 233 uV (ff_hot) | Met |
+| Supply current (idd.idd10_ma, idd.idd1_ma) | 1.6 mA, 0.45 mA | 1.187 mA, 0.436 mA | tt only | Met |
+| Rejection at ten times the cutoff (function.reject_db) | 38 dB at tt, 34 dB | 45.6 dB | 34.7 dB (ff_cold) | Met |
+| Phase and gain margin (stability.pm_deg, gm_db) | 45 deg, 10 dB | 0 (loops with no crossing in the fallback state) | 9.3 dB (ff_hot) | Missed |
+
+Settling is measured against the servo-settled operating point at the new input, which the servo reaches only after hundreds of microseconds. In the 1 MHz range every operating point comes from ngspice's transient fallback, which leaves the servo unsettled by several millivolts, so the 1 MHz DC rows, the 1 MHz settling and the range-switch recovery (function.recover_us, 30 us window, not reached) read that state and not the circuit's equilibrium (doc/notes/aafilter.md).
 
 ## 4 Set-up
 
