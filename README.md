@@ -51,7 +51,7 @@ The table below lists every locked row at the corners that the sign-off run cove
 | THD, 2.4 Vpp 100 kHz (thd.thd10_db) | -50 dB, stretch -60 dB at tt | -59.4 dB | -57.3 dB (ss_hot) | Met, stretch missed by 0.6 dB |
 | Settling, 10 MHz range (settle10.t10_ns) | 300 ns | 214 ns to over 3000 ns | over 3000 ns | Missed |
 | Settling, 1 MHz range (settle1.t1_ns) | 3000 ns | over 15000 ns | over 15000 ns | Missed |
-| Offset, 10 MHz range, three sigma (offset.os10_*) | 15 mV | 1.7 mV (low, mid), 15.0 mV (high) | tt only | Missed at VDD - 0.3 V |
+| Offset, 10 MHz range, three sigma (offset.os10_*) | 15 mV | 1.7 mV (low, mid), 15.3 mV (high) | tt only | Missed at VDD - 0.3 V |
 | Offset, 1 MHz range, three sigma (offset.os1_*) | 15 mV | 96 mV | tt only | Missed |
 | Noise, 1 kHz to 100 MHz (noise.vn10_uv) | 250 uV | 199 uV | 233 uV (ff_hot) | Met |
 | Supply current (idd.idd10_ma, idd.idd1_ma) | 1.6 mA, 0.45 mA | 1.187 mA, 0.436 mA | tt only | Met |
