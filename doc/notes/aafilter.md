@@ -1,5 +1,7 @@
 # aafilter design notes
 
+All figures in these notes come from ngspice runs of the schematic netlists (no extracted layout), at the corner and bias given with each.
+
 ## 1 Operating point of the whole filter
 
 Every cell converged alone, but the whole filter missed a plain Newton operating point in ngspice in most benches, and gmin and source stepping failed as well. With the Z output of CCII2 held by a source instead of n1, all six test points (both ranges, three input levels) converged, so the loop from n2 through CCII2's copied current back into n1 makes the Jacobian ill-conditioned. The rppd models then see node voltages far outside their range during the iterations. The benches now give every node 100 GOhm to ground (rshunt), and the fallback transient operating point ramps the supplies over 10 us. The 10 MHz range then converges by Newton at tt to within 0.35 mV of the input. The 1 MHz range still lands on the transient fallback, whose state is a few millivolts from equilibrium, and the DC-sensitive rows of that range are not trusted until it converges by Newton.

@@ -1,5 +1,7 @@
 # ccii design notes
 
+All figures in these notes come from ngspice runs of the schematic netlists (no extracted layout), at the corner and bias given with each.
+
 ## 1 Idle current moved with the input pair handover
 
 The first cut fed the n-pair tail from the current switch only. When the tail moved from the p-pair to the n-pair, the folded sinks lost the p-pair's current, the class-AB branch current doubled, and the output pair's idle current fell from 67 uA to 23 uA above the handover (tt, IB = 20 uA). The diverted tail current is now mirrored back into both fold nodes (MSC, MSP, MSL, MSR), so the class-AB branch carries a fixed current and the idle current stays within 4 % from 0.3 V to 3.0 V.

@@ -1,5 +1,7 @@
 # rbank_in and rbank_r2 design notes
 
+All figures in these notes come from ngspice runs of the schematic netlists (no extracted layout), at the corner and bias given with each.
+
 ## 1 TG width
 
 TG widths first scaled from a 0.1 V sweep of 5 µm fingers came out at 24.5 Ω of variation for the 10 MHz tap of rbank_in at ss_cold, exactly at the limit. The peak of the TG resistance lies near 1.9 V to 2.1 V at VDD = 3.0 V, between the sample points, and wider fingers conduct a little less per micrometre. The taps were resized from a 25 mV sweep with a 10 % margin, and the testbench samples the window more finely around 2 V.
