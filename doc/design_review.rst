@@ -94,7 +94,7 @@ A second reading of the plan gave four more cases. Each one held for the plan as
      - With CCII2's X offset below Y and IN at 0 V, the Z replica holds n1 at VSS, and a later step cannot release it.
      - Serious
      - Cut off the Z pair while X is against a rail.
-     - Not covered yet. A recovery row from both rails in both ranges, with CCII2's offset at plus and minus three sigma, is listed as pending.
+     - Block run latch_rail (tt, 1 MHz range, CCII2 offset forced to -5 mV from VSS and +5 mV from VDD): OUT followed both steps, so no latch was seen there. The row from both rails in both ranges with three-sigma offsets is listed as pending.
    * - 13
      - The servo removes conveyor gain errors with a 100 us tail that a short record cannot see.
      - Serious
