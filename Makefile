@@ -5,6 +5,7 @@
 CELLS    := ccii servo bias lvlshift rbank_in rbank_r2 cbank
 BENCHES  := ac dc thd settle10 settle1 offset noise idd stability function
 CONFIG   := signoff/aafilter.toml
+CONFIGS  := signoff/aafilter.toml signoff/ccii.toml
 
 PDK_ROOT ?= /opt/pdk
 KIT      := $(PDK_ROOT)/ihp-sg13g2
@@ -19,7 +20,7 @@ XSCHEM   := HOME=$(TOOLHOME) PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCKS   := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all netlist schematics check-schematics sim blocks pytest signoff test clean
+.PHONY: all netlist schematics check-schematics sim blocks records settle-seeds crossings pytest signoff test clean
 
 all: netlist
 
@@ -56,16 +57,48 @@ sim: netlist
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # Block runs of single cells, outside the locked rows
+# Blocks run six at a time, each into its own log, printed in order after
 blocks: netlist
-	for block in $(BLOCKS); do \
-	  mkdir -p build/blocks/$$block; \
-	  cp $(KIT)/libs.tech/ngspice/.spiceinit build/blocks/$$block/; \
-	  ( cd build/blocks/$$block && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) \
-	    ngspice -b ../../../benches/blocks/$$block.sp > run.log 2>&1 ) || { cat build/blocks/$$block/run.log; exit 1; }; \
-	  if grep -qiE '^(error|.*fatal)' build/blocks/$$block/run.log; then cat build/blocks/$$block/run.log; exit 1; fi; \
-	  grep -qE '^[a-z0-9_]+ *= *[-+0-9.eE]+' build/blocks/$$block/run.log || { echo "$$block printed no figure"; exit 1; }; \
-	  echo "== $$block"; grep -E '^[a-z0-9_]+ *= *' build/blocks/$$block/run.log; \
-	done
+	mkdir -p build/blocks; rm -f build/blocks/failed
+	printf '%s\n' $(BLOCKS) | xargs -P 6 -I{} sh -c \
+	  'tools/block.sh benches/blocks/{}.sp > build/blocks/{}.out 2>&1 || echo {} >> build/blocks/failed'; \
+	for block in $(BLOCKS); do cat build/blocks/$$block.out; done; \
+	if [ -s build/blocks/failed ]; then echo "failed block runs:"; cat build/blocks/failed; rm -f build/blocks/failed; exit 1; fi
+
+# ===========================================================================
+# Layout of the ccii
+# ===========================================================================
+
+include layout/layout.mk
+
+# ===========================================================================
+# Records, too long for CI
+# ===========================================================================
+
+SEEDS     := 1 2 3 4 5
+CROSSINGS := ss_cold ff_hot_lv ss_cold_pbc ff_hot_pwc
+SHORTEST  := ccii_dc servo_window overload
+
+records: settle-seeds crossings
+
+# settle10 and settle1 at tt on fixed mismatch seeds, one run folder each
+settle-seeds: netlist
+	status=0; for seed in $(SEEDS); do for bench in settle10 settle1; do \
+	  dir=build/records/$$bench/seed$$seed; mkdir -p $$dir; \
+	  cp $(KIT)/libs.tech/ngspice/.spiceinit $$dir/; \
+	  $(PYTHON) tools/corner.py tt --mismatch --seed $$seed > $$dir/corner.spice || exit 1; \
+	  echo ".option rshunt=1e11" >> $$dir/corner.spice; \
+	  sed -e 's#^\.include $$ROOT/top/aafilter.spice#.include corner.spice#' \
+	      -e 's#$$ROOT#$(CURDIR)#g' benches/$$bench.sp > $$dir/run.sp; \
+	  ( cd $$dir && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1 ) || status=1; \
+	  echo "== $$bench seed $$seed"; grep -E '^(t10_ns|t1_ns|late_error_mv) *=' $$dir/run.log || status=1; \
+	done; done; exit $$status
+
+# each block's shortest run at the crossings of process, supply and passives
+crossings: netlist
+	status=0; for block in $(SHORTEST); do \
+	  CORNERS="$(CROSSINGS)" tools/block.sh benches/blocks/$$block.sp || status=1; \
+	done; exit $$status
 
 # ===========================================================================
 # Tests and sign-off
@@ -74,8 +107,8 @@ blocks: netlist
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
-	signoff run $(CONFIG)
+signoff: netlist layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: check-schematics netlist pytest blocks signoff
 

@@ -5,108 +5,22 @@ settle1 bench of the ADC input filter
 
 .include $ROOT/top/aafilter.spice
 
-* step timing
-.param window = 15e-6
+* range and timing, each step watched for 100 us
+.param fast   = 0
+.param window = 100e-6
 .param edge   = 2e-9
-.param t1     = 5e-6
-.param t2     = {t1 + window}
-.param tramp  = {t2 + window}
-.param t3     = {tramp + window}
-.param t4     = {t3 + window}
-
-* level held for the operating points
-.param target = 0
-.param hold   = {target == 0 ? 0.3 : (target == 1 ? 1.3 : (target == 2 ? vdd - 0.3 : vdd - 1.3))}
-
-* supplies and reference
-vvdd   vdd   0     {vdd}
-vvddl  vddl  0     {vddl}
-* PWL because the supply ramp of the fallback operating point zeroes a DC-only source
-iref   vdd   iref  pwl(0 10u 1 10u)
-rref   vdd   iref  10meg
-
-* range select
-vrange rsel  0     0
-rrange rsel  range 1k
-
-* input steps
-vin    src   0     dc {hold} pwl(
-+ 0              1.3
-+ {t1}           1.3
-+ {t1 + edge}    0.3
-+ {t2}           0.3
-+ {t2 + edge}    1.3
-+ {tramp}        1.3
-+ {t3 - 2*window/3} {vdd - 1.3}
-+ {t3}           {vdd - 1.3}
-+ {t3 + edge}    {vdd - 0.3}
-+ {t4}           {vdd - 0.3}
-+ {t4 + edge}    {vdd - 1.3} )
-rin    src   in    50
-
-* device under test
-xdut   in out range iref vdd vddl 0 aafilter
-cload  out   0     5p
-
-.option method=gear reltol=1e-4
+.param grid   = 5e-9
+.param burst  = 6e-6
 
 .control
-set num_threads=1
-save v(src) v(out)
-
-* servo-settled output at each final level
-foreach step 0 1 2 3
-  alterparam target = $step
-  reset
-  op
-  let offset = v(out) - v(src)
-  set offset$step = "$&offset"
-  destroy all
-end
-
-set offsets = ( $offset0 $offset1 $offset2 $offset3 )
-tran 5n 80u 0 5n
-let window = 15e-6
-compose starts values 5e-6 20e-6 50e-6 65e-6
-let count = length(time)
-let index = vector(count)
-let step  = 0
-
-foreach offset $offsets
-  let start = starts[$&step]
-  let t50   = start + 1e-9
-  let stop  = start + window
-  let inside = (time ge t50)*(time le stop)
-  let last   = vecmax(inside*index)
-  let final  = v(src)[$&last] + ($offset)
-  let error  = abs(v(out) - final)
-
-* last sample outside the band, then interpolate the exit
-  let outside = vecmax(inside*(error gt 1e-3)*index)
-  let settle  = window
-  if outside < last
-    let e0 = error[$&outside]
-    let e1 = error[$&outside + 1]
-    let ta = time[$&outside]
-    let tb = time[$&outside + 1]
-    let settle = ta + (tb - ta)*(e0 - 1e-3)/(e0 - e1) - t50
-  end
-  let settle = settle*1e9
-  echo "t1_ns = $&settle"
-
-* undershoot and overshoot of the steps that end at a window edge
-  if step = 0
-    let lowest = vecmin(v(out)*inside + 1e3*(1 - inside))
-    set edge_min = "$&lowest"
-  end
-  if step = 2
-    let highest = vecmax(v(out)*inside - 1e3*(1 - inside))
-    set edge_max = "$&highest"
-  end
-  let step = step + 1
-end
-echo "edge_min_v = $edge_min"
-echo "edge_max_v = $edge_max"
+set figure = t1_ns
+set tstep  = 5n
+set tstop  = 502u
+set tmax   = 200n
+set window = 100e-6
+set t1     = 1e-6
 .endc
+
+.include $ROOT/benches/settle.inc
 
 .end

@@ -27,14 +27,14 @@ vin    src   0     {vin_dc}
 rin    src   in    50
 
 * device under test, core with its sense pins brought out
-xdut   in out range iref vdd vddl 0 x1 xs1 x2 xs2 xs3 os aafilter_core
+xdut   in out range iref vdd vddl 0 x1 xs1 x2 xs2 xs3 n1 os aafilter_core
 cload  out   0     5p
 
 * loop breaks, closed at DC; only the selected one is opened
 lbreak1  x1   xs1  {loop == 1 ? 1e9 : 1e-12}
 lbreak2  x2   xs2  {loop == 2 ? 1e9 : 1e-12}
 lbreak3  out  xs3  {loop == 3 ? 1e9 : 1e-12}
-lbreak4  out  os   {loop == 4 ? 1e9 : 1e-12}
+lbreak4  n1   os   {loop == 4 ? 1e9 : 1e-12}
 
 * Injection capacitors of the closed loops are made negligible, because a
 * large one would tie its sense pin and driver to AC ground through vprobe.
@@ -48,9 +48,9 @@ cinject4 probe os   {loop == 4 ? 1 : 1e-18}
 
 .control
 set num_threads=1
-save v(x1) v(xs1) v(x2) v(xs2) v(out) v(xs3) v(os)
+save v(x1) v(xs1) v(x2) v(xs2) v(out) v(xs3) v(n1) v(os)
 
-set drivers = ( x1 x2 out out )
+set drivers = ( x1 x2 out n1 )
 set senses  = ( xs1 xs2 xs3 os )
 set loops   = ( conveyor1 conveyor2 conveyor3 servo )
 

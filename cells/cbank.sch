@@ -11,10 +11,10 @@ C {iopin.sym} 0 -260 0 0 {name=p2 lab=RNG_HB}
 C {iopin.sym} 0 -240 0 0 {name=p3 lab=VDD}
 C {iopin.sym} 0 -220 0 0 {name=p4 lab=VSS}
 T {fixed unit} 340 -120 0 0 0.5 0.5 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=36.46u l=36.465u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l0 sig_type=std_logic lab=T}
 C {lab_pin.sym} 400 30 0 0 {name=l1 sig_type=std_logic lab=VSS}
-T {2.00 pF at cap_typ} 520 -10 0 0 0.25 0.25 {}
+T {0.73 pF, the node's fixed loads make up the rest} 520 -10 0 0 0.25 0.25 {}
 T {switched unit} 1240 -120 0 0 0.5 0.5 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C2 model=cap_cmim w=36.46u l=36.465u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l2 sig_type=std_logic lab=M}

@@ -4,7 +4,7 @@
 .subckt cbank T RNG_H RNG_HB VDD VSS
 
 * fixed unit
-XC1 T VSS cap_cmim w=36.46u l=36.465u m=1          ; 2.00 pF at cap_typ
+XC1 T VSS cap_cmim w=22u l=22u m=1                 ; 0.73 pF, the node's fixed loads make up the rest
 
 * switched unit
 XC2 M VSS cap_cmim w=36.46u l=36.465u m=1

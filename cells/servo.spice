@@ -1,83 +1,127 @@
 * ---------------------------------------------------------------------------
-* servo.spice    DC servo integrator for the input filter
+* servo.spice    DC servo integrating the voltage across Rin
 * ---------------------------------------------------------------------------
-.subckt servo IN OUT CORR IB VDD VSS
+.subckt servo INP INN CORR IB VDD VSS
 
-* input low-pass
-XR1 IN in_mid VSS rppd w=0.5u l=380u m=1 b=0
-XR2 in_mid inf VSS rppd w=0.5u l=380u m=1 b=0
-XC1 inf VSS cap_cmim w=23u l=23u m=1
-XR3 OUT out_mid VSS rppd w=0.5u l=380u m=1 b=0
-XR4 out_mid outf VSS rppd w=0.5u l=380u m=1 b=0
-XC2 outf VSS cap_cmim w=23u l=23u m=1
+* sense low-pass
+XRP   INP   inp_f VSS rppd w=0.5u l=1000u b=10 m=1           ; 5.7 MOhm, above 100 R2 of the 1 MHz range at ff_hot
+XRN   INN   inn_f VSS rppd w=0.5u l=1000u b=10 m=1           ; matched to XRP
+XCP1  inp_f VSS cap_cmim w=68u l=68u m=1                     ; 14 pF with XCP2, 2 kHz pole
+XCP2  inp_f VSS cap_cmim w=68u l=68u m=1
+XCN1  inn_f VSS cap_cmim w=68u l=68u m=1                     ; matched to XCP1
+XCN2  inn_f VSS cap_cmim w=68u l=68u m=1
+XCW1  inp_f VSS cparasitic C=10f
+XCW2  inn_f VSS cparasitic C=10f
+
+* reference ladder
+XRL1  VDD   vhi   VSS rppd w=0.5u l=235u b=0 m=1             ; 0.053 VDD, threshold 0.2 V with comparator offset
+XRL2  vhi   vref  VSS rppd w=0.5u l=195u b=9 m=1             ; 1.5 uA ladder
+XRL3  vref  vlo   VSS rppd w=0.5u l=195u b=9 m=1
+XRL4  vlo   VSS   VSS rppd w=0.5u l=235u b=0 m=1
+XCR   vref  VSS   cap_cmim w=40u l=40u m=1                   ; filters ladder noise on the steering gate
 
 * bias
-XM1 IB IB VSS VSS sg13_hv_nmos w=50u l=4u ng=5 m=1
-XM2 vbp IB VSS VSS sg13_hv_nmos w=10u l=4u ng=1 m=1
-XM3 vbp vbp VDD VDD sg13_hv_pmos w=10u l=4u ng=1 m=1
-XM4 vbt_p IB VSS VSS sg13_hv_nmos w=10u l=4u ng=1 m=1
-XM5 vbt_p vbt_p VDD VDD sg13_hv_pmos w=80u l=4u ng=8 m=1
-XM10 vswp IB VSS VSS sg13_hv_nmos w=10u l=4u ng=1 m=1
-XM11 vswp vswp VDD VDD sg13_hv_pmos w=10u l=20u ng=1 m=1
+XMB0  IB    IB    VSS VSS sg13_hv_nmos w=20u l=8u ng=5 m=1   ; 1 uA per finger at IB = 5 uA
+XMB1  vbp   IB    VSS VSS sg13_hv_nmos w=4u l=8u ng=1 m=1
+XMB2  vbp   vbp   VDD VDD sg13_hv_pmos w=4u l=8u ng=1 m=1
 
 * input pairs
-XM15 tail_p vbt_p VDD VDD sg13_hv_pmos w=1.8u l=4u ng=1 m=1
-XM16 na outf tail_p tail_p sg13_hv_pmos w=20u l=20u ng=2 m=1
-XM17 nb inf tail_p tail_p sg13_hv_pmos w=20u l=20u ng=2 m=1
-XM13 pa outf tail_n VSS sg13_hv_nmos w=40u l=20u ng=4 m=1
-XM14 pb inf tail_n VSS sg13_hv_nmos w=40u l=20u ng=4 m=1
-
-* tail switch, p tail to the n pair near VDD
-* XM19 keeps a tenth of the tail in the n side at every input level. Without
-* it the n side carries no current below the handover, and at -40 C its
-* nodes are too weakly held for the operating point to converge.
-XM19 sw_n vbt_p VDD VDD sg13_hv_pmos w=1u l=20u ng=1 m=1
-XM21 sw_n vswp tail_p tail_p sg13_hv_pmos w=20u l=20u ng=2 m=1
-XM22 sw_n sw_n VSS VSS sg13_hv_nmos w=4u l=20u ng=1 m=1
-XM23 tail_n sw_n VSS VSS sg13_hv_nmos w=4u l=20u ng=1 m=1
+XMT   tail_p vbp  VDD VDD sg13_hv_pmos w=4u l=8u ng=1 m=1    ; 1 uA tail
+XMP1  na    inp_f tail_p VDD sg13_hv_pmos w=400u l=4u ng=20 m=1 ; weak inversion, 0.16 mV pair sigma
+XMP2  nb    inn_f tail_p VDD sg13_hv_pmos w=400u l=4u ng=20 m=1
+XMS   sw    vref  tail_p VDD sg13_hv_pmos w=800u l=4u ng=40 m=1 ; twice a pair device, even split at VDD/2
+XMSW  sw    sw    VSS VSS sg13_hv_nmos w=8u l=8u ng=2 m=1
+XMTN  tail_n sw   VSS VSS sg13_hv_nmos w=8u l=8u ng=2 m=1
+XMTM  sw    vbp   VDD VDD sg13_hv_pmos w=2u l=40u ng=1 m=1   ; 0.1 uA keeps XMSW biased at every level
+XMN1  pa    inp_f tail_n VSS sg13_hv_nmos w=400u l=4u ng=20 m=1 ; weak inversion, 0.25 mV pair sigma
+XMN2  pb    inn_f tail_n VSS sg13_hv_nmos w=400u l=4u ng=20 m=1
 
 * input loads
-XM24 pa pa VDD VDD sg13_hv_pmos w=20u l=20u ng=2 m=1
-XM25 pb pb VDD VDD sg13_hv_pmos w=20u l=20u ng=2 m=1
-XM26 na pb VDD VDD sg13_hv_pmos w=20u l=20u ng=2 m=1
-XM27 na na VSS VSS sg13_hv_nmos w=40u l=20u ng=4 m=1
-XM28 nb nb VSS VSS sg13_hv_nmos w=40u l=20u ng=4 m=1
-XM29 pa nb VSS VSS sg13_hv_nmos w=40u l=20u ng=4 m=1
+XMLA  pa    pa    VDD VDD sg13_hv_pmos w=40u l=40u ng=4 m=1  ; 1600 um2 for matching
+XMLB  pb    pb    VDD VDD sg13_hv_pmos w=40u l=40u ng=4 m=1
+XMBA  pa    IB    VSS VSS sg13_hv_nmos w=4u l=80u ng=1 m=1   ; 0.1 uA, n loads never idle
+XMBB  pb    IB    VSS VSS sg13_hv_nmos w=4u l=80u ng=1 m=1
+XMXA  nb    pa    VDD VDD sg13_hv_pmos w=40u l=40u ng=4 m=1
+XMXB  na    pb    VDD VDD sg13_hv_pmos w=40u l=40u ng=4 m=1
+XMLC  na    na    VSS VSS sg13_hv_nmos w=160u l=40u ng=16 m=1 ; sixteen fingers, divides by 16 into XMON
+XMLD  nb    nb    VSS VSS sg13_hv_nmos w=40u l=40u ng=4 m=1
+XMOB  pc    nb    VSS VSS sg13_hv_nmos w=40u l=40u ng=4 m=1
+XMLE  pc    pc    VDD VDD sg13_hv_pmos w=160u l=40u ng=16 m=1 ; sixteen fingers, divides by 16 into XMOP
+XMOP  vc    pc    VDD VDD sg13_hv_pmos w=10u l=40u ng=1 m=1  ; one finger, sets the loop time constant
+XMON  vc    na    VSS VSS sg13_hv_nmos w=10u l=40u ng=1 m=1
+
+* hold switch
+XMH1  inp_f run_b inn_f VSS sg13_hv_nmos w=1u l=1u ng=1 m=1  ; shorts the sensed voltage in hold
+XMH2  inp_f run   inn_f VDD sg13_hv_pmos w=2u l=1u ng=1 m=1
 
 * integrator
-* The capacitors return to vref, so an uncharged integrator gives zero
-* correction. The DC gain is set by the output resistance of XM30 and XM32.
-XM30 vc pa VDD VDD sg13_hv_pmos w=20u l=20u ng=2 m=1
-XM32 vc na VSS VSS sg13_hv_nmos w=40u l=20u ng=4 m=1
-XC3 vc vref cap_cmim w=58u l=58u m=1
-XC4 vc vref cap_cmim w=58u l=58u m=1
-XC5 vc vref cap_cmim w=58u l=58u m=1
-XC6 vc vref cap_cmim w=58u l=58u m=1
-XC7 vc vref cap_cmim w=58u l=58u m=1
+XCI1  vc    vref  cap_cmim w=110u l=110u m=1                 ; 132 pF in all, 400 us at ss_cold in the 1 MHz range
+XCI2  vc    vref  cap_cmim w=110u l=110u m=1
+XCI3  vc    vref  cap_cmim w=110u l=110u m=1
+XCI4  vc    vref  cap_cmim w=110u l=110u m=1
+XCI5  vc    vref  cap_cmim w=110u l=110u m=1
+XCI6  vc    vref  cap_cmim w=110u l=110u m=1
+XCI7  vc    vref  cap_cmim w=110u l=110u m=1
+XCI8  vc    vref  cap_cmim w=55u l=55u m=1
+XMK1  vc    vc    vref VSS sg13_hv_nmos w=1u l=4u ng=1 m=1   ; limits wind-up to about 1 V
+XMK2  vc    vc    vref VDD sg13_hv_pmos w=1u l=4u ng=1 m=1
+XCW3  vc    VSS   cparasitic C=20f
 
-* integrator limits
-XM34 vc vc vref VSS sg13_hv_nmos w=1u l=4u ng=1 m=1              ; off within the output stage's input range
-XM36 vc vc vref vref sg13_hv_pmos w=1u l=4u ng=1 m=1
+* output pair
+XMOT  tail_o IB   VSS VSS sg13_hv_nmos w=80u l=8u ng=20 m=1  ; 4 IB, sets the correction clamp above CCII2's Z error
+XMO1  ga    vc    tail_o VSS sg13_hv_nmos w=200u l=1u ng=20 m=1 ; weak inversion, gm follows IB
+XMO2  gb    vref  tail_o VSS sg13_hv_nmos w=200u l=1u ng=20 m=1
+XMPA  ga    ga    VDD VDD sg13_hv_pmos w=400u l=2u ng=20 m=1
+XMPB  gb    gb    VDD VDD sg13_hv_pmos w=400u l=2u ng=20 m=1
+XMPC  gc    gb    VDD VDD sg13_hv_pmos w=400u l=2u ng=20 m=1
+XMNC  gc    gc    VSS VSS sg13_hv_nmos w=200u l=2u ng=10 m=1
 
-* reference
-XM40 vref vbp VDD VDD sg13_hv_pmos w=10u l=4u ng=1 m=1
-XM41 vref vref ref_1 VSS sg13_hv_nmos w=16u l=1u ng=2 m=1
-XM42 ref_1 ref_1 VSS VSS sg13_hv_nmos w=80u l=1u ng=8 m=1
+* output
+XMPO  so    ga    VDD VDD sg13_hv_pmos w=400u l=2u ng=20 m=1 ; weak inversion, saturated at 0.15 V
+XMPK  pk    vcp   so  VDD sg13_hv_pmos w=200u l=1u ng=10 m=1 ; small area keeps the CORR capacitance flat
+XMPJ  CORR  vref  pk  VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1  ; takes the high drop when CORR is low
+XMNJ  CORR  vref  nk  VSS sg13_hv_nmos w=4u l=0.5u ng=1 m=1  ; takes the high drop when CORR is high
+XMNK  nk    vcn   sn  VSS sg13_hv_nmos w=200u l=2u ng=10 m=1 ; 2 um for Rout at ff_hot, 0.3 V
+XMNO  sn    gc    VSS VSS sg13_hv_nmos w=200u l=2u ng=10 m=1 ; weak inversion, saturated at 0.15 V
+XCW4  CORR  VSS   cparasitic C=10f
 
-* output transconductor
-XM43 tail_o IB VSS VSS sg13_hv_nmos w=100u l=4u ng=10 m=1
-XM44 gate_pa vc tail_o VSS sg13_hv_nmos w=80u l=1u ng=8 m=1
-XM45 gate_p vref tail_o VSS sg13_hv_nmos w=80u l=1u ng=8 m=1
-XM46 gate_pa gate_pa VDD VDD sg13_hv_pmos w=20u l=4u ng=2 m=1
-XM47 gate_p gate_p VDD VDD sg13_hv_pmos w=20u l=4u ng=2 m=1
-XM48 gate_n gate_pa VDD VDD sg13_hv_pmos w=20u l=4u ng=2 m=1
-XM49 CORR gate_p VDD VDD sg13_hv_pmos w=40u l=4u ng=4 m=1
-XM50 CORR gate_n VSS VSS sg13_hv_nmos w=60u l=6u ng=6 m=1
-XM51 gate_n gate_n VSS VSS sg13_hv_nmos w=30u l=6u ng=3 m=1
+* cascode bias
+XMB3  vcp   IB    VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1    ; 0.5 uA
+XMCP1 xp    vcp   VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1    ; drop across XMPO
+XMCP2 vcp   vcp   xp  VDD sg13_hv_pmos w=25u l=1u ng=1 m=1
+XMB4  vbq   IB    VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1    ; 0.5 uA
+XMB5  vbq   vbq   VDD VDD sg13_hv_pmos w=2u l=8u ng=1 m=1
+XMB6  vcn   vbq   VDD VDD sg13_hv_pmos w=2u l=8u ng=1 m=1
+XMCN2 vcn   vcn   xn  VSS sg13_hv_nmos w=20u l=2u ng=1 m=1
+XMCN1 xn    vcn   VSS VSS sg13_hv_nmos w=0.7u l=2u ng=1 m=1  ; drop across XMNO
 
-* wire loads
-XC8 vc VSS cparasitic C=20f
-XC9 CORR VSS cparasitic C=10f
-XC10 inf VSS cparasitic C=10f
-XC11 outf VSS cparasitic C=10f
+* window comparator, low edge
+XMWT1 twl   vbp   VDD VDD sg13_hv_pmos w=2u l=8u ng=1 m=1    ; 0.5 uA
+XMWL1 wl1   INP   twl VDD sg13_hv_pmos w=4u l=2u ng=1 m=1    ; p pair works with INP at VSS
+XMWL2 wl2   vlo   twl VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
+XMWL3 wl1   wl1   VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
+XMWL4 wl2   wl1   VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
+XMWL7 wl1   vbp   VDD VDD sg13_hv_pmos w=2u l=40u ng=1 m=1   ; 0.1 uA, XMWL3 never idle
+XMWL5 lo_hold wl2 VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
+XMWL6 lo_hold vbp VDD VDD sg13_hv_pmos w=1u l=8u ng=1 m=1
+
+* window comparator, high edge
+XMWT2 twh   IB    VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1    ; 0.5 uA
+XMWH1 wh1   INP   twh VSS sg13_hv_nmos w=4u l=2u ng=1 m=1    ; n pair works with INP at VDD
+XMWH2 wh2   vhi   twh VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
+XMWH3 wh1   wh1   VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMWH4 wh2   wh1   VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMWH7 wh1   IB    VSS VSS sg13_hv_nmos w=2u l=40u ng=1 m=1   ; 0.1 uA, XMWH3 never idle
+XMWH5 hi_ok wh2   VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMWH6 hi_ok IB    VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1
+
+* hold logic
+XMG1  lo_ok lo_hold VDD VDD sg13_hv_pmos w=2u l=1u ng=1 m=1
+XMG2  lo_ok lo_hold VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+XMG3  run_b lo_ok VDD VDD sg13_hv_pmos w=2u l=1u ng=1 m=1
+XMG4  run_b hi_ok VDD VDD sg13_hv_pmos w=2u l=1u ng=1 m=1
+XMG5  run_b lo_ok gn  VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+XMG6  gn    hi_ok VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+XMG7  run   run_b VDD VDD sg13_hv_pmos w=2u l=1u ng=1 m=1
+XMG8  run   run_b VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
 .ends

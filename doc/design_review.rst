@@ -23,8 +23,8 @@ The plan was reviewed before design work by working concrete cases through it. T
    * - 1
      - Quiescent Z error of CCII2 through Rin gives 35 mV of offset at three sigma.
      - Serious
-     - DC servo integrates IN - OUT into n1, Rin is the small resistor.
-     - offset bench, 30 samples, both ranges, three levels. Block run ccii_z_* prints the Z idle error (nominal only, no mismatch draw yet).
+     - DC servo integrates the voltage across Rin into n1, Rin is the small resistor.
+     - offset bench, 30 samples, both ranges, three levels. Open: the 1 MHz rows and offset_10m_high miss (pending list).
    * - 2
      - Z current noise of CCII2 through Rin exceeds the noise limit.
      - Serious
@@ -34,7 +34,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - Parasitics that do not follow the units move the cutoff, and a narrow TG adds 7 % to R.
      - Serious
      - Larger units, banks with a tap count for each range, TG variation under 1 % of its resistor.
-     - ac bench at three levels in both ranges at every corner, with fc_ratio_mid. Open: the cutoff moves 14 % across levels at tt, and the rescaled Rin makes the TG variation about 2 % of it.
+     - ac bench at three levels in both ranges at every corner, with fc_ratio_mid. The cutoff moves 3.6 % across the levels at tt. The TG's variation against the rescaled Rin is not run again.
    * - 4
      - CCII2 loses phase margin in the 1 MHz range.
      - Moderate
@@ -43,13 +43,13 @@ The plan was reviewed before design work by working concrete cases through it. T
    * - 5
      - Z of CCII2 copies the Miller and XS currents into n1 and raises Q.
      - Serious
-     - Matching balance networks on n1 and n2 keep C1 = C1' = 3 C2.
-     - Block run ccii_zcopy (Iz/(jw Vx) less the counted C1', 150 to 210 fF after Z's own load at tt, against 20 fF: open). ac bench.
+     - The Miller capacitors are cap_cmim, and equal capacitors on n1 and a third of them on n2 keep C1 = C1' = 3 C2.
+     - Block run ccii_zcopy (further excess 415 fF to 622 fF, against 20 fF: open). ac bench.
    * - 6
      - Z output conductance collapses 0.3 V from a rail and lowers R2.
      - Serious
      - Cascoded output and replica pairs.
-     - Block runs ccii_z_ss_cold and ccii_z_ff_hot. Open: 8.7 kOhm at 0.3 V at ss_cold against 100 R2.
+     - Block run ccii_zout at tt, ss_cold and ff_hot. Open: 0.06 MOhm to 1.37 MOhm against 100 R2.
    * - 7
      - Steps undershoot past the window edge.
      - Serious
@@ -74,12 +74,97 @@ The plan was reviewed before design work by working concrete cases through it. T
      - The level shifter's worst case lies between the corners.
      - Moderate
      - Current-limited pull-ups.
-     - Block run lvlshift_corner at ss, -40 C, VDD 3.6 V, VDDL 1.08 V.
+     - Row lvlshift_crossing of the sign-off (ss_cold at VDD = 3.6 V, VDDL = 1.08 V, both lines at full swing within 20 ns), and block run lvlshift_corner.
 
-2 Second review of the plan
+2 Review of the first filter
 ===========================
 
-A second reading of the plan gave four more cases. Each one held for the plan as written.
+The first transistor-level filter was reviewed cell by cell against its sign-off run. The table below lists each finding and the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The IN - OUT servo finishes every step with its own time constant.
+     - Serious
+     - The servo integrates the voltage across Rin.
+     - settle10 and settle1 at every corner, each step watched for 30 us and 100 us against a settled operating point. settle10 meets 300 ns at tt, ff_cold and ff_hot. settle1 is open (doc/notes/aafilter.md, section 4).
+   * - 13
+     - The servo's output conductance is a tail of its own.
+     - Serious
+     - Cascoded output with a third device that takes the drop near each rail.
+     - Block run servo_output: 29 MOhm to 580 MOhm, against 24.5 MOhm and 122.5 MOhm.
+   * - 14
+     - The conveyors are too slow for the section.
+     - Serious
+     - Wider output pair, larger Miller capacitors with MOS zero resistors.
+     - Block run ccii_bw at tt, ss_cold and ff_hot. Open: 29 MHz to 43 MHz against 60 MHz, so Rin and R2 stay at 79 % of the plan's values in the 10 MHz range.
+   * - 15
+     - Cascoded output pairs leave saturation near the rails.
+     - Serious
+     - Longer cascodes.
+     - Block run ccii_zout. Open: the stacks are in triode at 0.2 V from a rail.
+   * - 16
+     - Transient fallback states are read as operating points.
+     - Serious
+     - A DC path for X2, a bias range switch with no floating node, the servo without nA nodes, and a fallback without a supply ramp.
+     - Every bench at every corner. Open where signoff still notes a fallback (pending list).
+   * - 17
+     - The leaf schematics are typed out from SPICE.
+     - Moderate
+     - Not done yet. The cells are still typed out by tools/spice2sch.py.
+     - make check-schematics. Listed as pending.
+
+3 Review of revision 3
+======================
+
+A review of revision 3 of the plan gave five more findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The servo's own offset still moves with the level, and CCII2's idle current moves by 4 %.
+     - Serious
+     - Weak-inversion input pairs with an even tail split at VDD/2.
+     - Block run servo_offset: the change from VDD/2 is 0.13 mV to 0.18 mV at one sigma. Block run ccii_dc: idle current spread 0.7 % to 3.7 % (open). make settle-seeds on five seeds, not run yet.
+   * - 19
+     - An input held at a rail winds the servo to its clamp.
+     - Serious
+     - The servo holds while X1 lies outside 0.2 V to VDD - 0.2 V.
+     - Block runs servo_hold (ideal filter) and overload (whole filter, ss_cold and ff_hot, both ranges).
+   * - 20
+     - The READY count ignores the servo's settling under mismatch.
+     - Serious
+     - Count sized at the fastest CLK from the slowest servo settling.
+     - Not built yet (range_ctrl).
+   * - 21
+     - The Y capacitance target uses three times the cutoff's allowance.
+     - Serious
+     - The p pair's well on VDD.
+     - Block run ccii_dc: 22 fF to 29 fF per pin, against 5 fF (open). ac bench at three levels.
+   * - 22
+     - The offset budget did not hold with the first cell's pairs.
+     - Serious
+     - Wider input pairs, longer return mirrors.
+     - Block run ccii_offset: 1.5 mV to 2.3 mV at one sigma (open). offset bench.
+
+4 Earlier reading of the plan
+=============================
+
+An earlier reading of the plan gave four more cases. They are numbered S1 to S4 here so that the numbers above stay those of the review.
 
 .. list-table::
    :header-rows: 1
@@ -90,22 +175,22 @@ A second reading of the plan gave four more cases. Each one held for the plan as
      - Severity
      - Fix
      - Covered by
-   * - 12
+   * - S1
      - With CCII2's X offset below Y and IN at 0 V, the Z replica holds n1 at VSS, and a later step cannot release it.
      - Serious
      - Cut off the Z pair while X is against a rail.
-     - Block run latch_rail (tt, 1 MHz range, CCII2 offset forced to -5 mV from VSS and +5 mV from VDD): OUT followed both steps, so no latch was seen there. The row from both rails in both ranges with three-sigma offsets is listed as pending.
-   * - 13
+     - Block run latch_rail (tt, 1 MHz range, CCII2 offset forced to -5 mV from VSS and +5 mV from VDD), and block run overload.
+   * - S2
      - The servo removes conveyor gain errors with a 100 us tail that a short record cannot see.
      - Serious
-     - Final value from the servo-settled operating point at the new input.
-     - settle10 and settle1 take each final value from an operating point at that input. Settling with mismatch samples is not run yet.
-   * - 14
+     - Final value from a settled operating point at the new input.
+     - settle10 and settle1 take each final value from an operating point at that input and watch each step for 30 us and 100 us.
+   * - S3
      - A READY count sized at the slowest CLK ends too early at the fastest.
      - Moderate
      - Size the count at the fastest CLK from the slowest servo with three-sigma mismatch.
      - Not built yet (range_ctrl).
-   * - 15
+   * - S4
      - READY stays high for two or three cycles after RANGE_SEL changes.
      - Serious
      - Force READY low while RANGE_SEL differs from the applied RANGE.

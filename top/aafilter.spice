@@ -6,11 +6,11 @@
 * ===========================================================================
 * Core with every conveyor loop and the servo sense brought out
 * ===========================================================================
-.subckt aafilter_core IN OUT RANGE IREF VDD VDDL VSS X1 XS1 X2 XS2 XS3 OS
+.subckt aafilter_core IN OUT RANGE IREF VDD VDDL VSS X1 XS1 X2 XS2 XS3 N1 OS
 
 * range control
 xlevel    RANGE RNG_H RNG_HB VDDL VDD VSS lvlshift
-xbias     IREF RNG_H RNG_HB IB1 IB2 IB3 IBS VDD VSS bias
+xbias     IREF RNG_HB IB1 IB2 IB3 IBS VDD VSS bias
 
 * input follower, Rin and C1
 xccii1    IN X1 XS1 X1 IB1 VDD VSS ccii
@@ -25,25 +25,31 @@ xc1pa     X2 RNG_H RNG_HB VDD VSS cbank
 xc1pb     X2 RNG_H RNG_HB VDD VSS cbank
 xc1pc     X2 RNG_H RNG_HB VDD VSS cbank
 
+* X2 drives only capacitors, so it has no DC path of its own, and ngspice's
+* gmin stepping lost the operating point without one. The resistor carries
+* only CCII2's offset current at DC.
+xhold2    X2 N2 VSS rhigh w=0.5u l=100u m=1 b=0
+
 * R2 and C2
 xr2       N1 N2 RNG_H RNG_HB VDD VSS rbank_r2
 xc2       N2 RNG_H RNG_HB VDD VSS cbank
 
-* Z2 also copies the current of CCII2's two Miller networks, so n1 gets two
-* equal networks and n2 a third of one, which keeps C1 = C1' = 3 C2 in both
-* ranges.
-xbal1a    N1 B1A VSS rppd w=1u l=19u m=1 b=0
-xbal1b    N1 B1B VSS rppd w=1u l=19u m=1 b=0
-xbal1ac   B1A VSS cap_cmim w=26u l=26u m=1
-xbal1bc   B1B VSS cap_cmim w=26u l=26u m=1
-xbal2     N2 B2 VSS rppd w=1u l=57u m=1 b=0
-xbal2c    B2 VSS cap_cmim w=15u l=15u m=1
+* Z2 also copies the current of CCII2's two Miller capacitors. n1 gets two
+* capacitors of the same size and n2 a third of their sum, so C1 = C1' = 3 C2
+* holds in both ranges and tracks the kit's capacitor corner.
+xbal1a    N1 VSS cap_cmim w=30u l=30u m=1
+xbal1b    N1 VSS cap_cmim w=30u l=30u m=1
+xbal2     N2 VSS cap_cmim w=24u l=24u m=1
+
+* X2 carries less fixed load than n1 (Z2, the servo input), so it gets the
+* difference as its own capacitor.
+xtrim2    X2 VSS cap_cmim w=21u l=21u m=1
 
 * output buffer
 xccii3    N2 OUT XS3 OUT IB3 VDD VSS ccii
 
-* DC servo
-xservo    IN OS N1 IBS VDD VSS servo
+* DC servo on the voltage across Rin
+xservo    X1 OS N1 IBS VDD VSS servo
 
 * wire loads
 xwn1      N1 VSS cparasitic C=40f
@@ -56,5 +62,5 @@ xwout     OUT VSS cparasitic C=50f
 * Filter
 * ===========================================================================
 .subckt aafilter IN OUT RANGE IREF VDD VDDL VSS
-xcore     IN OUT RANGE IREF VDD VDDL VSS X1 X1 X2 X2 OUT OUT aafilter_core
+xcore     IN OUT RANGE IREF VDD VDDL VSS X1 X1 X2 X2 OUT N1 N1 aafilter_core
 .ends aafilter

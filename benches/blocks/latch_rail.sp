@@ -30,7 +30,7 @@ rin    src   in    50
 
 * The high case starts at VDD = 3.3 V, so the deck holds the tt supply only.
 * CCII2's sense pin sits at X2 plus the offset, so X2 settles that far from Y
-xcore  in out range iref vdd vddl 0 x1 x1 x2 xs2 out out aafilter_core
+xcore  in out range iref vdd vddl 0 x1 x1 x2 xs2 out n1 n1 aafilter_core
 voff   xs2   x2    {offset}
 cload  out   0     5p
 

@@ -1,70 +1,75 @@
+servo loop gain, time constant and supply current
 * ---------------------------------------------------------------------------
-* servo_loop.sp    servo loop time constant and phase margin
+* servo_loop.sp    servo loop with the filter stand-in
 * ---------------------------------------------------------------------------
-.lib cornerMOShv.lib mos_tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../../cells/servo.spice
+* corners: tt ss_cold ff_hot
+.include corner.spice
 
-.param vdd=3.3 range=1
+.param range=1 level=1.65
 .param rin={range ? 2.45k : 12.25k} c1={range ? 6p : 12p} ib={range ? 5u : 1.25u}
-.param ierr={2*ib}
-.temp 27
+.param ierr={0.6*ib}
 
 * supply and bias
-VDD vdd 0 {vdd}
-IB vdd ib {ib}
+VDD   vdd  0    {vdd}
+IB    vdd  ib   {ib}
 
 * filter stand-in
-VIN vin 0 {vdd/2}
-RS vin in 50
-EIN x 0 in 0 1
-RIN x n1 {rin}
-C1 n1 0 {c1}
-IERR 0 n1 {ierr}
-EOUT out 0 n1 0 1
-CL out 0 5p
+VIN   x    0    {level}
+RIN   x    n1   {rin}
+C1    n1   0    {c1}
+IERR  0    n1   {ierr}
 
-* loop break at the sense input
-LB out sout 1e6
-CB sout ac 1
-VAC ac 0 dc 0 ac 1
+* loop broken at the sense input, closed at DC
+LB    n1   sinn 1e6
+CB    sinn ac   1
+VAC   ac   0    dc 0 ac 1
 
-XS in sout n1 ib vdd 0 servo
+XS    x    sinn n1 ib vdd 0 servo
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+let supply = @vdd[dc]
+let levels = vector(3)
+let levels[0] = 0.3
+let levels[1] = supply / 2
+let levels[2] = supply - 0.3
+set names = ( low mid high )
 
-* loop gain, both ranges
 foreach r 1 0
-  alterparam range=$r
-  reset
-  op
-  let idd=-i(vdd)*1e6
-  set idd$r = "$&idd"
-  ac dec 40 0.01 1e7
-  let gain=-v(out)/v(sout)
-  let gmag=mag(gain)
-  let gph=180/pi*cph(gain)
-  meas ac fc when gmag=1
-  meas ac phase find gph at=fc
-  let tau_us=1e6/(2*pi*fc)
-  let gdc=gmag[0]
-  let pm=180+phase
-  set tau$r = "$&tau_us"
-  set pm$r = "$&pm"
-  set gdc$r = "$&gdc"
-end
+  if $r = 1
+    set tag = 10
+  else
+    set tag = 1
+  end
+  alterparam range = $r
+  foreach k 0 1 2
+    let level = levels[$k]
+    alterparam level = $&level
+    reset
+    op
+    let idd = -i(vdd) * 1e6
+    let offset = (v(x) - v(n1)) * 1e3
+    set idd_text = "$&idd"
+    set offset_text = "$&offset"
 
-echo "tau10_us = $tau1"
-echo "pm10_deg = $pm1"
-echo "tau1_us = $tau0"
-echo "pm1_deg = $pm0"
-echo "loopdc10 = $gdc1"
-echo "loopdc1 = $gdc0"
-echo "idd10_ua = $idd1"
-echo "idd1_ua = $idd0"
+    * Measures carry a dot so that block.sh does not list them as figures.
+    ac dec 20 1 1e6
+    let gain = -v(n1) / v(sinn)
+    let gmag = mag(gain)
+    let gph = 180 / pi * cph(gain)
+    meas ac fc.m when gmag=1
+    meas ac phase.m find gph at=fc.m
+    let tau = 1e6 / (2 * pi * fc.m)
+    let pm = 180 + phase.m
+    let gdc = gmag[0]
+    let i = $k + 1
+    echo "case range $tag level $names[$&i]"
+    echo "tau{$tag}_us = $&tau"
+    echo "pm{$tag}_deg = $&pm"
+    echo "loopdc{$tag} = $&gdc"
+    echo "offset{$tag}_mv = $offset_text"
+    echo "idd{$tag}_ua = $idd_text"
+  end
+end
 .endc
 .end

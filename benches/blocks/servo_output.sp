@@ -1,67 +1,134 @@
+servo output resistance, correction range, noise and sense load
 * ---------------------------------------------------------------------------
-* servo_output.sp    servo output resistance, capacitance and noise
+* servo_output.sp    servo output and INN port figures
 * ---------------------------------------------------------------------------
-.lib cornerMOShv.lib mos_tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../../cells/servo.spice
+* corners: tt ss_cold ff_hot
+.include corner.spice
 
-.param vdd=3.3 range=1 level=0
+.param range=1 level=1.65 vcorr=1.65 offset=0 cac=0 nac=0 inac=0
 .param rin={range ? 2.45k : 12.25k} ib={range ? 5u : 1.25u}
-.param ierr={2*ib} vcorr={level ? vdd-0.3 : 0.3}
-.temp 27
+.param ierr={0.6*ib}
 
 * supply and bias
-VDD vdd 0 {vdd}
-IB vdd ib {ib}
+VDD   vdd  0    {vdd}
+IB    vdd  ib   {ib}
 
-* input held, output pin closed through the correction current at DC only
-VIN vin 0 dc {vdd/2} ac 0
-RS vin in 50
-HSENSE sense in VCORR {rin}
-VERR err sense {ierr*rin}
-LB err sout 1e6
-CB sout 0 1
+* input held
+VIN   x    0    dc {level} ac {inac}
 
-* output held at a fixed voltage, current read through a transimpedance
-VCORR nc 0 dc {vcorr} ac 1
-XS in sout nc ib vdd 0 servo
+* CORR held by a source, its current closes the sense at DC
+VCORR c    0    dc {vcorr} ac {cac}
+HSENSE sense 0  VCORR {rin}
+BINN  nraw 0    v=v(x)+v(sense)+{rin*ierr+offset}
+LB    nraw inn  1e6
+CB    inn  nac  1
+VNAC  nac  0    dc 0 ac {nac}
+VMEAS inn  innp 0
+
+XS    x    innp c ib vdd 0 servo
 HNOISE inoise 0 VCORR 1
 
 .control
 set num_threads=1
-foreach r 1 0
-  alterparam range=$r
-  foreach k 0 1
-    alterparam level=$k
-    alterparam vdd=3.0
-    reset
-    ac dec 1 10 1e6
-    let icorr=i(vcorr)
-    let rout=1/mag(icorr[0])/1e6
-    let cout=abs(imag(icorr[5]))/(2*pi*1e6)*1e15
-    set rout$r$k = "$&rout"
-    set cout$r$k = "$&cout"
-  end
-end
-alterparam range=1
-alterparam level=0
-alterparam vdd=3.3
-reset
-noise v(inoise) VIN dec 10 1e3 1e6
+let supply = @vdd[dc]
+let half = supply / 2
+let edges = vector(3)
+let edges[0] = 0.3
+let edges[1] = half
+let edges[2] = supply - 0.3
+set names = ( low mid high )
 
+foreach r 1 0
+  if $r = 1
+    set tag = 10
+  else
+    set tag = 1
+  end
+  alterparam range = $r
+
+  * output resistance at both edges
+  foreach k 0 2
+    let level = edges[$k]
+    let i = $k + 1
+    set edge = $names[$&i]
+    alterparam level = $&level
+    alterparam vcorr = $&level
+    alterparam cac = 1
+    reset
+    ac dec 5 10 1meg
+    let rout = -1 / real(i(vcorr)[0]) / 1e6
+    let cout = -imag(i(vcorr)[25]) / (2 * pi * 1e6) * 1e15
+    echo "case range $tag corr $edge"
+    echo "rout{$tag}_{$edge}_mohm = $&rout"
+    echo "cout{$tag}_{$edge}_ff = $&cout"
+  end
+  alterparam cac = 0
+
+  * correction range with the sense forced 50 mV either way
+  alterparam level = $&half
+  alterparam vcorr = $&half
+  foreach k 1 -1
+    alterparam offset = {-0.05 * $k}
+    reset
+    op
+    let icorr = i(vcorr) * 1e6
+    let excursion = v(xs.vc) - v(xs.vref)
+    if $k = 1
+      set sign = pos
+    else
+      set sign = neg
+    end
+    echo "case range $tag sense forced $sign"
+    echo "clamp{$tag}_{$sign}_ua = $&icorr"
+    echo "integrator{$tag}_{$sign}_v = $&excursion"
+  end
+  alterparam offset = 0
+
+  * INN admittance over the window
+  alterparam nac = 1
+  foreach k 0 1 2
+    let level = edges[$k]
+    let i = $k + 1
+    set edge = $names[$&i]
+    alterparam level = $&level
+    alterparam vcorr = $&level
+    reset
+    op
+    let iinp = abs(i(vin)) * 1e12
+    let iinn = abs(i(vmeas)) * 1e12
+    set iinp_text = "$&iinp"
+    set iinn_text = "$&iinn"
+    ac dec 10 100k 100meg
+    let y = i(vmeas) / v(innp)
+    let conductance = vecmax(real(y)) * 1e6
+    let magnitude = vecmax(mag(y)) * 1e6
+    let cinn = imag(y[10]) / (2 * pi * real(frequency[10])) * 1e15
+    echo "case range $tag inn $edge"
+    echo "inn{$tag}_{$edge}_g_us = $&conductance"
+    echo "inn{$tag}_{$edge}_ymag_us = $&magnitude"
+    echo "inn{$tag}_{$edge}_c1meg_ff = $&cinn"
+    echo "dc{$tag}_{$edge}_inp_pa = $iinp_text"
+    echo "dc{$tag}_{$edge}_inn_pa = $iinn_text"
+  end
+  alterparam nac = 0
+end
+
+* output current noise, 10 MHz range, mid window
+* The noise input source needs an ac value, which no other analysis uses.
+alterparam inac = 1
+alterparam range = 1
+alterparam level = $&half
+alterparam vcorr = $&half
+reset
+noise v(inoise) VIN dec 10 10k 10meg
 setplot previous
-let spectrum=onoise_spectrum*1e12
-let in10k=spectrum[10]
-let in100k=spectrum[20]
-echo "rout10_low_mohm = $rout10"
-echo "rout10_high_mohm = $rout11"
-echo "rout1_low_mohm = $rout00"
-echo "rout1_high_mohm = $rout01"
-echo "cout10_low_ff = $cout10"
-echo "cout10_high_ff = $cout11"
-echo "noise10_10k_pa = $&in10k"
-echo "noise10_100k_pa = $&in100k"
+let spectrum = onoise_spectrum * 1e12
+let n10k = spectrum[0]
+let n100k = spectrum[10]
+let nmax = vecmax(spectrum)
+echo "case range 10 noise"
+echo "noise10_10k_pa = $&n10k"
+echo "noise10_100k_pa = $&n100k"
+echo "noise10_max_pa = $&nmax"
 .endc
 .end

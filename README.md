@@ -1,8 +1,8 @@
 # ADC Input Filter (aafilter)
 
-The aafilter is a unity-gain second-order Butterworth low-pass for the input of a SAR ADC on IHP SG13G2. It takes a rail-to-rail input, has a cutoff of 10 MHz or 1 MHz selected by one logic pin, and buffers its output into the SAR's 5 pF sampling capacitor. It runs from 3.0 V to 3.6 V and from -40 C to 85 C on the 3.3 V sg13_hv devices. The section is a Sallen-Key low-pass built from three identical second-generation current conveyors (CCII+), the kit's rppd resistors and grounded cap_cmim capacitors, so every signal node sits near the input voltage. A slow DC servo nulls the output offset.
+The aafilter is a unity-gain second-order Butterworth low-pass for the input of a SAR ADC on IHP SG13G2. It takes a rail-to-rail input, has a cutoff of 10 MHz or 1 MHz selected by one logic pin, and buffers its output into the SAR's 5 pF sampling capacitor. It runs from 3.0 V to 3.6 V and from -40 C to 85 C on the 3.3 V sg13_hv devices. The section is a Sallen-Key low-pass built from three identical second-generation current conveyors (CCII+), the kit's rppd resistors and grounded cap_cmim capacitors, so every signal node sits near the input voltage. A slow DC servo holds the DC current in Rin at zero, which removes the quiescent Z error of CCII2.
 
-This is a first cut in transistors. It works at the typical corner in the 10 MHz range. The 1 MHz range and several corners still miss rows, and these stand in the pending list (section 5).
+The filter is in transistors and meets its cutoff, gain, distortion, noise, supply and rejection rows at the typical corner in both ranges. Settling in the 1 MHz range, settling at the slow corners, some offset rows and the parts that come later stand in the pending list (section 5).
 
 ## 1 Block diagram
 
@@ -11,16 +11,16 @@ The diagram below shows the signal path. CCII2 drives C1' from X and injects a c
 ```
             rbank_in Rin        rbank_r2 R2
  IN --[Y  CCII1 X]--/\/\--+------/\/\/\----+--[Y  CCII3 X]--+-- OUT
-                          | n1             | n2             |
-                   C1  3 cbank      C2  1 cbank           5 pF (SAR)
-                          |                |
-                          +--[Z  CCII2  Y]-+
-                          |       X
-                          |       +-- C1'  3 cbank
-                          |
-       IN, OUT --[servo]--+ correction current into n1
+                 |X1       | n1             | n2             |
+                 |  C1  3 cbank + 2 Cc   C2 cbank + Cc'      5 pF (SAR)
+                 |         |                |
+                 |         +--[Z  CCII2  Y]-+
+                 |         |       X2
+                 |         |       +-- C1' 3 cbank (+ Miller Cc in CCII2)
+                 |         |
+                 +-[servo: integrates V(X1) - V(n1)]--> correction current into n1
 
- RANGE --[lvlshift]-- RNG_H, RNG_HB --> banks and bias
+ RANGE --[lvlshift]-- RNG_H, RNG_HB --> banks,  RNG_HB --> bias
  IREF  --[bias]------ IB1..IB3 (20 uA or 5 uA), IBS (5 uA or 1.25 uA)
 ```
 
@@ -40,49 +40,59 @@ The analog top level, aafilter, has the following pins.
 
 ## 3 Results
 
-The table below lists every locked row at the corners that the sign-off run covers. All figures come from `signoff run signoff/aafilter.toml` on the schematic netlists at commit 90f5d24 (no layout is extracted yet). Where a row holds several cases (input levels, steps, loops), the worst case is given.
+The table below lists every locked row at the corners that the sign-off covers. All figures come from `signoff run signoff/aafilter.toml` on the schematic netlists of this revision (the ccii is drawn, but the filter's rows still run on its schematic). Where a row holds several cases (input levels, steps, loops), the worst case is given.
 
 | Row | Limit | tt | Worst corner | Status |
 |-----|-------|----|--------------|--------|
-| Cutoff, 10 MHz range (ac.fc10_mhz) | 9.5 to 10.5 MHz at tt, 7.5 to 12.5 MHz | 9.74 to 10.95 MHz | 14.50 MHz (ff_cold) | Missed |
-| Cutoff, 1 MHz range (ac.fc1_mhz) | 0.95 to 1.05 MHz at tt, 0.75 to 1.25 MHz | 0.990 to 1.001 MHz | 0.815 MHz (ss_hot), 1.234 MHz (ff_cold) | Met |
-| DC gain, 10 MHz range (dc.gain10) | 0.98 to 1.01 | 0.9999 to 1.0019 | 1.0038 (ff_hot) | Not measured at four corners, because the same run holds the failing 1 MHz sweep |
-| DC gain, 1 MHz range (dc.gain1) | 0.98 to 1.01 | no value | 0.9991 to 1.0013 (ff_hot only) | Not measured at four corners |
-| THD, 2.4 Vpp 100 kHz (thd.thd10_db) | -50 dB, stretch -60 dB at tt | -59.4 dB | -57.3 dB (ss_hot) | Met, stretch missed by 0.6 dB |
-| Settling, 10 MHz range (settle10.t10_ns) | 300 ns | 214 ns to over 3000 ns | over 3000 ns | Missed |
-| Settling, 1 MHz range (settle1.t1_ns) | 3000 ns | over 15000 ns | over 15000 ns | Missed |
-| Offset, 10 MHz range, three sigma (offset.os10_*) | 15 mV | 1.7 mV (low, mid), 15.3 mV (high) | tt only | Missed at VDD - 0.3 V |
-| Offset, 1 MHz range, three sigma (offset.os1_*) | 15 mV | 96 mV | tt only | Missed |
-| Noise, 1 kHz to 100 MHz (noise.vn10_uv) | 250 uV | 199 uV | 233 uV (ff_hot) | Met |
-| Supply current (idd.idd10_ma, idd.idd1_ma) | 1.6 mA, 0.45 mA | 1.187 mA, 0.436 mA | tt only | Met |
-| Rejection at ten times the cutoff (function.reject_db) | 38 dB at tt, 34 dB | 45.6 dB | 34.7 dB (ff_cold) | Met |
-| Phase and gain margin (stability.pm_deg, gm_db) | 45 deg, 10 dB | 0 (loops with no crossing in the fallback state) | 9.3 dB (ff_hot) | Missed |
+| Cutoff, 10 MHz range (ac.fc10_mhz) | 9.5 to 10.5 MHz at tt, 7.5 to 12.5 MHz | 9.69 to 10.05 MHz | 7.86 MHz (ss_hot), 12.42 MHz (ff_cold) | Met |
+| Cutoff, 1 MHz range (ac.fc1_mhz) | 0.95 to 1.05 MHz at tt, 0.75 to 1.25 MHz | 0.996 to 1.004 MHz | 0.824 MHz (ss_hot), 1.227 MHz (ff_cold) | Met |
+| DC gain, both ranges (dc.gain10, dc.gain1) | 0.98 to 1.01 | 0.99997 to 1.0004 | 1.0022 (ff_hot) | Met |
+| THD, 2.4 Vpp 100 kHz (thd.thd10_db) | -50 dB, stretch -60 dB at tt | -68.5 dB | -65.5 dB (ss_hot) | Met, stretch met |
+| Settling, 10 MHz range (settle10.t10_ns) | 300 ns | 234 to 396 ns | 396 ns (tt) | Missed on the step that ends at VDD - 0.3 V |
+| Settling, 1 MHz range (settle1.t1_ns) | 3000 ns | 1.9 us to over 100 us | over 100 us | Missed |
+| Offset, 10 MHz range, three sigma (offset.os10_*) | 15 mV | -10.3 mV to -11.7 mV | tt only | Met |
+| Offset, 1 MHz range, three sigma (offset.os1_*) | 15 mV | -19.5 mV to -34.0 mV | tt only | Missed |
+| Noise, 1 kHz to 100 MHz (noise.vn10_uv) | 250 uV | 172 uV | 191 uV (ff_hot) | Met |
+| Supply current (idd.idd10_ma, idd.idd1_ma) | 1.6 mA, 0.45 mA | 1.350 mA, 0.400 mA | tt only | Met |
+| Rejection at ten times the cutoff (function.reject_db) | 38 dB at tt, 34 dB | 57.4 dB | 50.6 dB (ff_cold) | Met |
+| Phase and gain margin (stability.pm_deg, gm_db) | 45 deg, 10 dB | met | 49.1 deg (ff_hot), 9.71 dB (ff_cold, conveyor 1, 1 MHz range) | Gain margin missed at one loop |
+| Level shifter crossing (lvlshift.full_swing_ns), own row | 20 ns at ss_cold, VDD 3.6 V | | 6.14 ns | Met |
 
-Settling is measured against the servo-settled operating point at the new input, which the servo reaches only after hundreds of microseconds. In the 1 MHz range every operating point comes from ngspice's transient fallback, which leaves the servo unsettled by several millivolts, so the 1 MHz DC rows, the 1 MHz settling and the range-switch recovery (function.recover_us, 30 us window, not reached) read that state and not the circuit's equilibrium (doc/notes/aafilter.md).
+Settling is measured against a settled operating point at each final level, and each step is watched for 30 us (10 MHz range) or 100 us (1 MHz range). The step reaches the servo's integrator, which then works the error off over hundreds of microseconds, and this tail sets both settling misses (doc/notes/aafilter.md, section 4). One mismatch sample of the offset run still takes its 1 MHz operating point at 0.3 V from ngspice's transient fallback, which leaves the servo unsettled, and the sign-off notes it.
+
+The overload block run (benches/blocks/overload.sp, whole filter on the schematic) holds the input at a rail for 20 us and releases it to 0.3 V from that rail. At ss_cold and ff_hot OUT is back within 1 mV of its settled value after 0.29 us to 0.42 us in the 10 MHz range, and after 1.6 us to 1.8 us from VSS and 10.7 us to 41.8 us from VDD in the 1 MHz range. No block latched.
+
+The drawn ccii (doc/ccii_layout.png, 81.1 um by 280.3 um) is clean in the kit's DRC deck in `signoff run signoff/ccii.toml`. Its LVS is refused while the schematic carries estimated wire loads, and its bandwidth row reads 24.2 MHz to 49.6 MHz on the extracted layout against 60 MHz.
 
 ## 4 Set-up
 
-Two commands do all the work. `make sim` netlists the cells and runs every bench at the typical corner, printing each figure against its limit. `make test` builds everything from source, runs the pytest tests and the block runs, and runs `signoff run signoff/aafilter.toml` on the whole configuration. `.ci/run` installs what it needs and calls `make test`.
+Two commands do all the work. `make sim` netlists the cells and runs every bench at the typical corner, printing each figure against its limit. `make test` builds everything from source (netlists, the ccii GDS), runs the pytest tests and the block runs, and runs `signoff run` on signoff/aafilter.toml and signoff/ccii.toml. `.ci/run` installs what it needs and calls `make test`.
 
-The project needs these tools on the PATH: ngspice 45, xschem, GNU make, patch, Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the sign-off command of this machine. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs these tools on the PATH: ngspice 45, xschem, Magic, GNU make, patch, Python 3 with numpy, pytest and klayout, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the sign-off command of this machine. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
-The block runs (`make blocks`) simulate single cells in their own folders under build/blocks and print their figures. They are records, not locked rows.
+The block runs (`make blocks`) simulate single cells, and the whole filter for the overload case, at the corners each deck names, in their own folders under build/blocks. They are records, not locked rows. `make records` runs the longer records outside CI: settle10 and settle1 on five mismatch seeds, and each block's shortest run at the crossings of process, supply and passives.
+
+The specification asks for two layout rules, LU.b and the spacing beside wide metal, to be measured by a script of the project's own. The kit's KLayout deck, which `signoff` runs on the drawn ccii, checks both (rules LU.a, LU.b, M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR), so the project does not repeat them. This exception stands in the pending list.
 
 ## 5 Design files and open items
+
+The files of the project are listed below.
 
 | Path | Contents |
 |------|----------|
 | cells/*.spice | Hand-written leaf cell subcircuits, with the reason for each size beside the device |
 | cells/*.sch | xschem schematics typed out from the cell sources by tools/spice2sch.py (generated, do not edit) |
-| top/aafilter.spice | Hand-written analog top level, with aafilter_core exposing every conveyor loop |
-| benches/*.sp | Sign-off testbenches, one per bench of the limits |
-| benches/blocks/*.sp | Block runs of single cells |
+| top/aafilter.spice | Hand-written analog top level, with aafilter_core exposing every conveyor loop and the servo sense |
+| benches/*.sp, benches/settle.inc | Sign-off testbenches, one per bench of the limits, and the shared body of the two settle benches |
+| benches/blocks/*.sp | Block runs, each at the corners its line `* corners:` names |
+| layout/ccii.tcl, layout/layout.mk | Magic script that draws the ccii, and its make rules |
+| tools/corner.py, tools/block.sh | Model and supply header of a block run, and the block runner |
 | tools/thd.py | THD post-processor of the thd bench |
-| signoff/aafilter.toml | Sign-off configuration, including the locked limits |
+| signoff/aafilter.toml, signoff/ccii.toml | Sign-off configurations, including the locked limits |
 | signoff/pending | Rows not met yet, and parts not built yet |
 | doc/design_review.rst | Review findings with the runs that cover them |
 | doc/notes/*.md | Design failures met on the way, with cause and fix |
 
-The following departures from the plan are deliberate. The two resistor banks are separate cells (rbank_in and rbank_r2), because an xschem schematic netlisted as a subcircuit carries no parameters. Each bank bypasses its extra section with one gate in the 10 MHz range instead of tapping each range. The resistors are scaled from the plan's 2.45 kOhm and 9.17 kOhm to reach the cutoff with the conveyors' lag and the balance networks on n1 and n2 (doc/notes/aafilter.md). The benches add 100 GOhm from every node to ground and a ramped transient fallback for the operating point, because the whole filter often misses a plain Newton operating point in ngspice.
+The following departures from the plan are deliberate. The two resistor banks are separate cells (rbank_in and rbank_r2), because an xschem schematic netlisted as a subcircuit carries no parameters. Each bank bypasses its extra section with one gate in the 10 MHz range instead of tapping each range. The resistors sit below the plan's values because the conveyors close at 29 MHz to 43 MHz instead of 60 MHz (doc/notes/aafilter.md, section 3). The bias block takes RNG_HB alone, and a 324 kOhm resistor gives X2 a DC path, because both let ngspice find the whole filter's operating point (doc/notes/aafilter.md, section 1). The benches add 10 GOhm from every node to ground for the same reason.
 
-Not built yet: the drawn CCII and its analog configuration, range_ctrl with READY and BIAS_OK, the Python model and its cutoff comparison, the layout and logic faults, and the rail-recovery row of the second review.
+Not built yet: range_ctrl with READY and BIAS_OK, the Python model and its cutoff comparison, the datasheet, the model and logic faults, and the filter's rows on the extracted ccii.

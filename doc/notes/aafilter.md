@@ -1,19 +1,43 @@
 # aafilter design notes
 
-All figures in these notes come from ngspice runs of the schematic netlists (no extracted layout), at the corner and bias given with each.
+All figures in these notes come from ngspice runs of the schematic netlists (no extracted layout), at the corner and range given with each. Figures quoted from the sign-off name the bench of `signoff run signoff/aafilter.toml`.
 
 ## 1 Operating point of the whole filter
 
-Every cell converged alone, but the whole filter missed a plain Newton operating point in ngspice in most benches, and gmin and source stepping failed as well. With the Z output of CCII2 held by a source instead of n1, all six test points (both ranges, three input levels) converged, so the loop from n2 through CCII2's copied current back into n1 makes the Jacobian ill-conditioned. The rppd models then see node voltages far outside their range during the iterations. The benches now give every node 100 GOhm to ground (rshunt), and the fallback transient operating point ramps the supplies over 10 us. The 10 MHz range then converges by Newton at tt to within 0.35 mV of the input. The 1 MHz range still lands on the transient fallback, whose state is a few millivolts from equilibrium, and the DC-sensitive rows of that range are not trusted until it converges by Newton.
+The whole filter is a Newton problem that ngspice solves only through dynamic gmin stepping, because the reference current starts its first plain iteration from zero and the PSP models then leave their range. Three parts of the first filter made gmin stepping fail.
 
-## 2 Cutoff moved by the conveyors
+The first was X2. CCII2 drives only capacitors, so X2 had no DC path apart from the devices' output conductance. With a 1 MOhm resistor from X2 to a fixed level, the 1 MHz range converged in every case that failed before. The top level now places a 324 kOhm rhigh (xhold2) from X2 to n2. At DC it carries only CCII2's offset current, under 10 nA, which Z2 copies into n1 as a few microvolts, and at 10 MHz its current is below 0.1 % of the C1' current.
 
-With the resistors of the plan (2.45 kOhm and 9.17 kOhm) the cutoff at tt came out at 6.0 to 6.2 MHz. Two causes add up. The balance networks that match CCII2's Miller current raise C1, C1' and C2 by a third, and the conveyors' closed-loop bandwidth of about 25 MHz adds phase lag in the section. The resistors keep the ratio of 4 to 15 and were scaled to 1.15 kOhm and 4.30 kOhm in the 10 MHz range. In the 1 MHz range the same scaling gave 1.5 MHz, because the conveyors add less lag there, so that range uses 10.0 kOhm and 37.4 kOhm (ratio 8.7 instead of 5). The cutoff then moves by about 14 % across the three input levels, because the conveyors' bandwidth changes with the input pair handover. A wider conveyor bandwidth is the fix, and the 10 MHz window at typical stays open until then.
+The second was the old servo, whose nodes ran at a few nanoamperes in the 1 MHz range. The new servo has no such node (doc/notes/servo.md).
 
-## 3 Resistor bank taps
+The third was the range switch in the bias block. It moved the cascode gate of the switched mirror halves between VCP and VDD through a transmission gate and a pull-up, driven by both range lines. With the level shifter driving it, gmin stepping failed in the 1 MHz range at every corner, and with a local complement of RNG_HB it failed in the 10 MHz range instead. A series pmos switch below each switched cascode, driven by RNG_HB alone, leaves no node that floats in either state. With it a plain operating point of the whole filter converged by gmin or source stepping at all five corners, both ranges and all three input levels (30 of 30 cases). After the servo's clamp was doubled (doc/notes/servo.md) the sign-off run missed it again at ff_cold in the 10 MHz range at VDD/2.
 
-The first banks had a transmission gate at each tap, so the unused section hung on an off gate. Its nodes floated during the operating point iterations and drove the rppd models out of range. The extra section is now bypassed by one gate in the 10 MHz range, which leaves the 1 MHz range with no switch in series at all.
+## 2 Transient fallback of the operating point
 
-## 4 Reference current lost in the fallback operating point
+Where gmin and source stepping still fail (ff_cold in the 10 MHz range at VDD/2, and 3 of 30 mismatch samples in the first whole run), ngspice runs a transient operating point. With the supply ramp of 10 us that the first filter used, this fallback itself ended with "timestep too small" on the reference node and voided the bench. Without the ramp it finishes. It runs for 20 us, which is a tenth of the servo's time constant, so such a state is not settled. The fallback is slow at 1 ns steps, and a run at coarser steps failed in the same way, so a fallback of tens of servo time constants could not be made to run. The benches that still fall back are listed in the pending list with this reason.
 
-When the plain operating point fails, ngspice 45 falls back to a transient operating point whose 10 us supply ramp leaves an independent current source with only a DC value at zero. IREF then carried only the 0.21 uA of its 10 MOhm shunt, every bias fell by about 40 times, and the supply current bench read 13 uA in the 1 MHz range. The testbenches now write the reference as a PWL source, which the ramp does not scale, and the bias is nominal in the fallback state.
+## 3 Element values
+
+The plan's values assume ideal conveyors. The values used and the reasons are listed below.
+
+| Element | 10 MHz range | 1 MHz range | Reason |
+|---|---|---|---|
+| Rin (rbank_in) | 1.94 kOhm | 11.1 kOhm | 79 % and 90 % of the plan's 2.45 kOhm and 12.25 kOhm, set by the cutoff at tt |
+| R2 (rbank_r2) | 7.25 kOhm | 41.5 kOhm | ratio 3.74 to Rin, as in the plan |
+| cbank fixed unit | 0.73 pF | 0.73 pF | the fixed loads of each node make up the rest of 2 pF |
+| cbank switched unit | 2 pF | 2 pF | joined in the 1 MHz range |
+| xbal1a, xbal1b on n1 | 2 x 1.35 pF | same | equal to CCII2's Miller capacitors, which Z2 copies into n1 |
+| xbal2 on n2 | 0.87 pF | same | a third of n1's extra load |
+| xtrim2 on X2 | 0.66 pF | same | n1 carries Z2 and the servo input, X2 does not |
+
+The conveyors close at 29 MHz to 43 MHz (doc/notes/ccii.md), so their lag still lowers the 10 MHz cutoff by about 15 %. The resistors therefore sit below the plan's values, more in the 10 MHz range than in the 1 MHz range, and the ratio between the ranges is 5.7 instead of 5. With these values the ac bench at tt gives 9.69 MHz to 10.05 MHz across the three input levels and 0.996 MHz to 1.004 MHz.
+
+## 4 Settling in the 1 MHz range
+
+settle1 misses 3 us at every corner. In the record at tt, a step from 1.3 V to 0.3 V moves OUT - IN from -0.45 mV before the step to +1.9 mV at 3 us, and it then drifts back through +1.4 mV at 10 us and +0.9 mV at 40 us. Within 0.5 us of the step the servo's integrator node moves by 1.5 mV and the difference at the servo's filtered inputs by 0.9 mV, so the step reaches the integrator faster than its 2 kHz input filters pass. The servo then works the error off with its own time constant of about 600 us. Three attempts are recorded:
+
+1. The first filter's servo integrated IN - OUT and finished every step with a tail of about 160 us (design review, finding 12).
+2. The servo now senses the voltage across Rin. settle1 gave 15.9 us to 94.9 us at tt, with errors of 0.8 mV to 1.8 mV left in the second half of each 100 us window.
+3. The servo bias in the 1 MHz range was cut from a quarter to an eighth of the 10 MHz value, which lengthened its time constant to 1.45 ms to 1.7 ms. settle1 still gave 2.05 us to over 100 us, so the error does not come from the servo's linear response to the charge through Rin. The change was taken back.
+
+The path by which the step reaches the integrator is not found yet. The coupling of CORR and INP into the output pair's tail and the comparator's input devices are the next suspects.

@@ -1,19 +1,82 @@
 # ccii design notes
 
-All figures in these notes come from ngspice runs of the schematic netlists (no extracted layout), at the corner and bias given with each.
+All figures in these notes come from the block decks in benches/blocks, run by tools/block.sh on the netlist made from the schematic (no extracted layout). The 10 MHz range runs at IB = 20 µA and the 1 MHz range at IB = 5 µA.
 
-## 1 Idle current moved with the input pair handover
+## 1 Design
 
-The first cut fed the n-pair tail from the current switch only. When the tail moved from the p-pair to the n-pair, the folded sinks lost the p-pair's current, the class-AB branch current doubled, and the output pair's idle current fell from 67 uA to 23 uA above the handover (tt, IB = 20 uA). The diverted tail current is now mirrored back into both fold nodes (MSC, MSP, MSL, MSR), so the class-AB branch carries a fixed current and the idle current stays within 4 % from 0.3 V to 3.0 V.
+The conveyor is a two-stage Miller follower. A p pair and an n pair in parallel drive a folded summing stage, and a current switch moves the p tail into the n pair above the handover level. A floating class-AB control sets the gates GP and GN of a cascoded common-source pair at X, and an identical cascoded pair on the same gates forms Z. The main device sizes are listed below.
 
-## 2 Phase margin into C1' with a plain Miller capacitor
+| Device | Size | Purpose |
+|---|---|---|
+| MP1, MP2 | 120 µm / 0.5 µm, well on VDD | p pair, weak inversion, 41 µA tail |
+| MN1, MN2 | 48 µm / 0.8 µm | n pair, 0.9 of the tail |
+| MPO, MPZ | 384 µm / 0.4 µm | output pmos, 137 µA idle, 2.0 mS at tt |
+| MNO, MNZ | 128 µm / 0.45 µm | output nmos, 137 µA idle, 2.2 mS at tt |
+| MPOC, MPZC | 576 µm / 0.8 µm | pmos cascodes |
+| MNOC, MNZC | 256 µm / 1 µm | nmos cascodes |
+| CCP, CCN | cap_cmim 30 µm × 30 µm | Miller capacitors from X, 1.35 pF each at tt |
+| RZP, RZN | 48 µm / 0.5 µm pmos, 20 µm / 0.5 µm nmos | zero resistors on the gate side |
 
-With 1.0 pF Miller capacitors returning straight to X, CCII2 had 50 degrees of margin into 6 pF in the 10 MHz range and 39 degrees into 12 pF in the 1 MHz range, where the bias falls by four and the load doubles. More output current raised the unity-gain frequency as much as the output pole and did not help. A 5 kOhm rppd in series with each Miller capacitor adds a left-half-plane zero, which gave 74 to 80 degrees and 49 to 56 degrees in the two ranges (loop opened at XS, tt, three input levels).
+The zero resistors are triode devices whose gates sit on the class-AB references ABP and ABN, so their channel follows the bias. At tt they are 1.2 kΩ and 1.9 kΩ at IB = 20 µA and 3.2 kΩ and 7.6 kΩ at IB = 5 µA, which tracks 1/gm of the output pair.
 
-## 3 Miller current copied into Z
+## 2 Output gate capacitance limited the bandwidth
 
-Z copies every current of the X pair, including the current of both Miller networks, so CCII2 injects C1' plus about 2 pF into n1. The top level therefore places two equal networks (5 kOhm and 1.0 pF) on n1 and a third of one on n2, which keeps C1 = C1' = 3 C2 in both ranges. The remaining excess, mostly the XS gate and junctions, is printed by the ccii_zcopy block run.
+The output devices must sit in moderate inversion to reach 4 mS on 137 µA, and the X and Z pairs together put about 0.85 pF on GP and 0.25 pF on GN. With Miller capacitors of 0.5 pF per gate the loop crossed near 30 MHz with only 25 to 35 degrees of margin. Larger capacitors split the poles but lower the unity-gain frequency for a given input gm. The cell therefore uses 1.35 pF per gate with wide input pairs in weak inversion. The loop closes at 16 to 24 MHz with 53 degrees or more, and the closed-loop bandwidth into 6.5 pF is 29 to 43 MHz. The 60 MHz target would need about twice the input gm at the same capacitors, which the 0.42 mA budget does not leave. This is still open.
 
-## 4 Z output resistance at the window edges
+## 3 A fixed zero resistor made the loop flat with Z tied to X
 
-The output and replica pairs are cascoded so that X and Z copy alike, but at 0.3 V from a rail the four devices do not all stay saturated at 100 uA. At ss_cold with IB = 20 uA the Z output resistance is 8.7 kOhm at 0.3 V and 152 kOhm at 2.7 V, against 100 times R2. This is still open and is listed as pending. The cascode gate references must move closer to the rails, or the idle current must fall with a wider pair.
+A 5 kΩ rppd in series with each Miller capacitor gave 62 to 71 MHz into 6.5 pF at tt. With Z tied to X, as for CCII1 and CCII3, the output gm doubles and the loop gain above the capacitor's corner settles near gm1·Rz times the output stage gain instead of falling. Into 5 pF at ss_cold this left 11 degrees and 1.1 dB of gain margin at 2.7 V. A resistor small enough for that case cost the 1 MHz range its margin, because the output gm falls by only about 3 when IB falls by 4. The zero resistors are now MOS devices biased from the class-AB references, placed between the capacitor and the gate, so Rz rises in the 1 MHz range. The lowest margins are now 53 degrees and 10 dB.
+
+## 4 Output stacks leave saturation at the window edges
+
+The output and replica pairs carry 0.15 V to 0.19 V on the main devices, and the cascodes then have 0.11 V to 0.15 V at 0.3 V from a rail, against Vdsat of 0.11 V to 0.17 V. Longer cascodes (1 µm and 0.8 µm) raised the Z output resistance at ss_cold from 0.21 MΩ to 0.31 MΩ at 0.3 V and to 0.52 MΩ at 2.7 V. This is still short of 100·R2, and at 0.2 V from a rail the stacks are in triode at every corner. Meeting the target needs the output devices deeper in weak inversion, which adds gate capacitance against section 2, or a regulated cascode.
+
+## 5 Tail source lost its headroom above the handover
+
+The handover level first came from two nmos diodes. At ss_cold it rose to about 2.0 V, the switch then held TP within 0.1 V of VDD, and the tail fell from 41 µA to 32 µA in the n pair region. The class-AB branch current moved with it and the idle current dropped by 26 %. The level now comes from two wide pmos diodes under VDD (MB9, MB10), so TP stays at least one diode drop below VDD, and the tail mirror was made twice as wide for less Vdsat. The handover now sits near 2.15 V at tt, 1.55 V at ss_cold and 2.7 V at ff_hot.
+
+## 6 Idle current stepped at the handover
+
+Below the handover the p pair feeds the fold sinks, and above it MSL and MSR return the diverted current. The two paths differ by the channel-length modulation of the return mirrors, and because the idle current of a translinear class-AB stage scales inversely with the branch current, an error in the return moved the idle current by a similar fraction. The return mirrors were lengthened to 4 µm and MSL and MSR trimmed to 19.6 µm. The idle current now stays within 0.7 % to 3.7 % over the window, against 1 %. The residue has opposite signs in the two ranges, so a width trim cannot remove it. A cascoded return mirror would.
+
+## 7 Y capacitance of the idle p pair
+
+With the p pair's well on its tail node, the gate of the idle pair lost its bootstrap and the Y pin grew from 58 fF to 184 fF above the handover. Neither pair can stay on at both window edges with hv thresholds, so keeping some tail in the idle pair does not help at 0.3 V and VDD − 0.3 V. The well of the p pair and of the switch is now on VDD, which keeps the gate-to-well capacitance on the pin in both states. The pin changes by 22 fF to 29 fF over the window, against 5 fF.
+
+## 8 Operating point at ss_cold
+
+At ss_cold ngspice found no Newton solution at 0.3 V, with the old cell as with this one, and fell back to a transient operating point. Every ccii block deck therefore sets `rshunt=1e12` and node sets at the input level, and no block run in the table below used the fallback.
+
+## 9 Compensation current in Z
+
+Z copies the current of both Miller capacitors and of the XS gate and X junctions. The Miller current is that of two cap_cmim of 30 µm × 30 µm with the small zero resistor on the gate side, so it follows the kit's capacitor corner. The top level must subtract two such capacitors from C1' (2.71 pF at tt, 2.98 pF at ss_cold and 2.44 pF at ff_hot), and the 5 kΩ and 1 pF balance networks of the first cell no longer match and must go. The further excess is printed by ccii_zcopy as z_excess_cap_ff. It is about 0.45 pF in the 10 MHz range and moves by 54 fF to 189 fF across the levels, mostly from the wide X cascode junctions and the XS gate. This misses the 20 fF target.
+
+## 10 Block figures
+
+The figures below are the worst case over the three input levels, 0.3 V, VDD/2 and VDD − 0.3 V, unless a range is given.
+
+| Figure | Deck | Target | tt 10 MHz | ss_cold 10 MHz | ff_hot 10 MHz | tt 1 MHz | ss_cold 1 MHz | ff_hot 1 MHz |
+|---|---|---|---|---|---|---|---|---|
+| Bandwidth into C1' (MHz) | ccii_bw | 60 and 6 or more | 30.9 to 32.3 | 32.3 to 43.4 | 29.3 to 33.2 | 10.0 to 11.0 | 10.8 to 13.2 | 9.9 to 10.2 |
+| Bandwidth change over the levels (%) | ccii_bw | as little as possible | 4.8 | 34.4 | 13.3 | 10.2 | 21.3 | 2.7 |
+| Peaking (dB) | ccii_bw | 1 or less | 0.31 | 0.16 | 0.50 | 0.81 | 0.73 | 1.11 |
+| Phase margin, all loads (deg) | ccii_loop | 60, limit 45 | 61.1 | 62.3 | 59.1 | 55.2 | 55.3 | 53.2 |
+| Gain margin, all loads (dB) | ccii_loop | 10 or more | 13.3 | 12.1 | 14.8 | 12.6 | 10.1 | 14.3 |
+| Y to X chord gain, lowest | ccii_dc | 0.9998 or more | 0.999996 | 0.999978 | 0.999991 | 0.999999 | 0.999977 | 0.999999 |
+| Z output resistance at 0.3 V / VDD − 0.3 V (MΩ) | ccii_zout | 0.92 and 4.6 | 0.13 / 0.20 | 0.31 / 0.52 | 0.06 / 0.09 | 0.82 / 0.69 | 1.17 / 1.37 | 0.55 / 0.37 |
+| Z output resistance at 0.2 V / VDD − 0.2 V (MΩ) | ccii_zout | saturated | 0.014 / 0.021 | 0.031 / 0.053 | 0.009 / 0.012 | 0.21 / 0.26 | 0.51 / 0.75 | 0.10 / 0.12 |
+| Z current gain at 10 kHz | ccii_zcopy | 1 within 1 % | 1.008 to 1.076 | 1.007 to 1.032 | 1.008 to 1.163 | 1.005 to 1.015 | 1.004 to 1.009 | 1.005 to 1.027 |
+| Z excess over C1' and Miller copies (fF) | ccii_zcopy | within 20 | 436 to 536 | 415 to 469 | 433 to 622 | 411 to 612 | 153 to 459 | 528 to 646 |
+| X error 0.2 V from each rail (mV) | ccii_dc | follows | 0.05 / −0.25 | 0.05 / −0.16 | 0.12 / −0.70 | 0.03 / −0.24 | 0.05 / −0.18 | 0.02 / −0.37 |
+| Idle current (µA) | ccii_dc | | 137 | 111 | 155 | 42 | 34 | 48 |
+| Idle current spread (%) | ccii_dc | 1 or less | 1.75 | 1.93 | 3.66 | 1.21 | 0.70 | 1.48 |
+| Y capacitance change (fF) | ccii_dc | 5 or less | 25.6 | 27.6 | 29.0 | 25.5 | 22.0 | 28.8 |
+| Offset at one sigma, 30 seeds (mV) | ccii_offset | 1.5 or less | 1.83 to 2.15 | 1.49 to 2.09 | 2.02 to 2.27 | 1.89 to 2.18 | 1.71 to 2.08 | 2.06 to 2.26 |
+| Supply at VDD/2, IB included (mA) | ccii_dc | 0.42 and 0.115 | 0.418 | 0.389 | 0.458 | 0.119 | 0.104 | 0.131 |
+| Input noise at 1 MHz (nV/√Hz) | ccii_noise | 10 or less | 13.6 | 10.3 | 15.5 | 23.2 | 18.7 | 27.0 |
+
+The bandwidth jump at ss_cold comes from the handover, which falls on VDD/2 there. With both pairs conducting, the closed-loop bandwidth rises by about a third, so the two pairs do not yet hold a constant gm through the handover.
+
+## 11 Open items
+
+The closed-loop bandwidth in the 10 MHz range is about half the 60 MHz target (section 2), the Z output resistance and saturation at the window edges miss (section 4), and the Z copy, idle current, Y capacitance, offset, noise and the 1 MHz supply miss their targets by the amounts in section 10. The offset is set by the fold sinks and the p pair's reduced gm with its well on VDD. Sinks of 4 µm length with a 2 µm fold mirror brought it to 1.6 mV to 1.9 mV at tt but slowed the fold mirror and raised the 1 MHz peaking to 1.9 dB, so they were not kept.
