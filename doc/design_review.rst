@@ -94,7 +94,7 @@ The first transistor-level filter was reviewed cell by cell against its sign-off
      - The IN - OUT servo finishes every step with its own time constant.
      - Serious
      - The servo integrates the voltage across Rin.
-     - settle10 and settle1 at every corner, each step watched for 30 us and 100 us against a settled operating point. settle10 meets 300 ns at tt, ff_cold and ff_hot. settle1 is open (doc/notes/aafilter.md, section 4).
+     - settle10 and settle1 at every corner, each step watched for 30 us and 100 us against a settled operating point. Open: settle10 gives 335 ns to 396 ns on the step that ends at VDD - 0.3 V at every corner but ff_cold, and settle1 misses at every corner (doc/notes/aafilter.md, section 4).
    * - 13
      - The servo's output conductance is a tail of its own.
      - Serious

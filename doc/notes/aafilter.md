@@ -14,7 +14,7 @@ The third was the range switch in the bias block. It moved the cascode gate of t
 
 ## 2 Transient fallback of the operating point
 
-Where gmin and source stepping still fail (ff_cold in the 10 MHz range at VDD/2, and 3 of 30 mismatch samples in the first whole run), ngspice runs a transient operating point. With the supply ramp of 10 us that the first filter used, this fallback itself ended with "timestep too small" on the reference node and voided the bench. Without the ramp it finishes. It runs for 20 us, which is a tenth of the servo's time constant, so such a state is not settled. The fallback is slow at 1 ns steps, and a run at coarser steps failed in the same way, so a fallback of tens of servo time constants could not be made to run. The benches that still fall back are listed in the pending list with this reason.
+Where gmin and source stepping still fail (ff_cold in the 10 MHz range at VDD/2, and 3 of 30 mismatch samples in the first whole run), ngspice runs a transient operating point. With the supply ramp of 10 us that the first filter used, this fallback itself ended with "timestep too small" on the reference node and voided the bench. Without the ramp it finishes. It runs for 20 us, which is a tenth of the servo's time constant, so such a state is not settled. The fallback is slow at 1 ns steps, and a run at coarser steps failed in the same way, so a fallback of tens of servo time constants could not be made to run. With 10 GOhm on every node instead of 100 GOhm, the last whole run fell back only once, for mismatch sample 25 in the 1 MHz range at 0.3 V. That case is listed in the pending list with this reason.
 
 ## 3 Element values
 
