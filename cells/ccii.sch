@@ -338,19 +338,3 @@ C {lab_pin.sym} 12120 390 0 1 {name=l224 sig_type=std_logic lab=CNX}
 C {lab_pin.sym} 12080 420 0 0 {name=l225 sig_type=std_logic lab=ABN}
 C {lab_pin.sym} 12120 450 0 1 {name=l226 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 12120 420 0 1 {name=l227 sig_type=std_logic lab=VSS}
-T {wire loads} 12940 -120 0 0 0.5 0.5 {}
-C {sg13g2_pr/cap_cpara.sym} 13000 0 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 13000 -30 0 0 {name=l228 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 13000 30 0 0 {name=l229 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 13000 140 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 13000 110 0 0 {name=l230 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 13000 170 0 0 {name=l231 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 13000 280 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 13000 250 0 0 {name=l232 sig_type=std_logic lab=X}
-C {lab_pin.sym} 13000 310 0 0 {name=l233 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 13000 420 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 13000 390 0 0 {name=l234 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 13000 450 0 0 {name=l235 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 13000 560 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 13000 530 0 0 {name=l236 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 13000 590 0 0 {name=l237 sig_type=std_logic lab=VSS}

@@ -89,10 +89,4 @@ XCCN  X     CNX   cap_cmim w=30u l=30u m=1
 XRZP  CPX   ABP   GP    VDD sg13_hv_pmos w=48u  l=0.5u ng=4  m=1   ; zero resistor tracks 1/gm of the output pair
 XRZN  CNX   ABN   GN    VSS sg13_hv_nmos w=20u  l=0.5u ng=2  m=1
 
-* wire loads
-XCW1  GP    VSS   cparasitic C=30f
-XCW2  GN    VSS   cparasitic C=30f
-XCW3  X     VSS   cparasitic C=20f
-XCW4  Z     VSS   cparasitic C=20f
-XCW5  Y     VSS   cparasitic C=10f
 .ends
