@@ -53,12 +53,12 @@ build/netlist/%.spice: cells/%.sch cells/%.spice tools/netcheck.py
 # ===========================================================================
 
 # Main job: every bench at the typical corner
-sim: netlist
+sim: netlist layout
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # Block runs of single cells, outside the locked rows
 # Blocks run six at a time, each into its own log, printed in order after
-blocks: netlist
+blocks: netlist layout
 	mkdir -p build/blocks; rm -f build/blocks/failed
 	printf '%s\n' $(BLOCKS) | xargs -P 6 -I{} sh -c \
 	  'tools/block.sh benches/blocks/{}.sp > build/blocks/{}.out 2>&1 || echo {} >> build/blocks/failed'; \
@@ -82,11 +82,11 @@ SHORTEST  := ccii_dc servo_window overload
 records: settle-seeds crossings
 
 # settle10 and settle1 at tt on fixed mismatch seeds, one run folder each
-settle-seeds: netlist
+settle-seeds: netlist layout
 	status=0; for seed in $(SEEDS); do for bench in settle10 settle1; do \
 	  dir=build/records/$$bench/seed$$seed; mkdir -p $$dir; \
 	  cp $(KIT)/libs.tech/ngspice/.spiceinit $$dir/; \
-	  $(PYTHON) tools/corner.py tt --mismatch --seed $$seed > $$dir/corner.spice || exit 1; \
+	  $(PYTHON) tools/corner.py tt --mismatch --extracted --seed $$seed > $$dir/corner.spice || exit 1; \
 	  echo ".option rshunt=1e11" >> $$dir/corner.spice; \
 	  sed -e 's#^\.include $$ROOT/top/aafilter.spice#.include corner.spice#' \
 	      -e 's#$$ROOT#$(CURDIR)#g' benches/$$bench.sp > $$dir/run.sp; \
@@ -95,7 +95,7 @@ settle-seeds: netlist
 	done; done; exit $$status
 
 # each block's shortest run at the crossings of process, supply and passives
-crossings: netlist
+crossings: netlist layout
 	status=0; for block in $(SHORTEST); do \
 	  CORNERS="$(CROSSINGS)" tools/block.sh benches/blocks/$$block.sp || status=1; \
 	done; exit $$status

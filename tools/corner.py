@@ -2,12 +2,14 @@
 # ---------------------------------------------------------------------------
 # corner.py    model and supply header of a block run
 # ---------------------------------------------------------------------------
-"""Usage: corner.py CORNER [--mismatch] [--seed N] [--vdd V] [--use CELL=PATH] > corner.spice
+"""Usage: corner.py CORNER [--mismatch] [--extracted] [--seed N] [--vdd V] [--use CELL=PATH] > corner.spice
 
 Writes the .lib lines, temperature, supplies, cell netlists and the top level
 that a block deck includes as corner.spice. The locked corners are repeated here because a
 block run does not go through the sign-off configuration. The crossing
-corners put the supply or the passives at the opposite extreme.
+corners put the supply or the passives at the opposite extreme. With
+--extracted the drawn cells come from their extracted netlists, as in the
+whole filter's sign-off benches.
 """
 import argparse
 import pathlib
@@ -30,9 +32,10 @@ CORNERS = {
 }
 
 CELLS = ["ccii", "servo", "bias", "lvlshift", "rbank_in", "rbank_r2", "cbank"]
+DRAWN = {"ccii": ROOT / "build" / "pex" / "ccii.spice"}
 
 
-def header(name, mismatch=False, vdd=None, use=(), seed=None):
+def header(name, mismatch=False, vdd=None, use=(), seed=None, extracted=False):
     if name not in CORNERS:
         raise KeyError(f"unknown corner {name}")
     process, temp, supply, logic, passive = CORNERS[name]
@@ -53,12 +56,16 @@ def header(name, mismatch=False, vdd=None, use=(), seed=None):
     if seed is not None:
         lines.append(f".option seed={seed}")
     paths = {cell: ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS}
+    if extracted:
+        paths.update(DRAWN)
     for entry in use:
         cell, _, path = entry.partition("=")
         if cell not in paths or not path:
             raise KeyError(f"bad --use {entry}")
         paths[cell] = pathlib.Path(path).resolve()
     for cell in CELLS:
+        if not paths[cell].is_file():
+            raise KeyError(f"no netlist {paths[cell]}")
         lines.append(f".include {paths[cell]}")
     lines.append(f".include {ROOT / 'top' / 'aafilter.spice'}")
     return "\n".join(lines) + "\n"
@@ -68,12 +75,14 @@ def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("corner")
     parser.add_argument("--mismatch", action="store_true")
+    parser.add_argument("--extracted", action="store_true")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--use", action="append", default=[])
     parser.add_argument("--seed", type=int)
     args = parser.parse_args(argv)
     try:
-        sys.stdout.write(header(args.corner, args.mismatch, args.vdd, args.use, args.seed))
+        sys.stdout.write(header(args.corner, args.mismatch, args.vdd, args.use, args.seed,
+                                args.extracted))
     except KeyError as error:
         print(f"corner.py: {error.args[0]}", file=sys.stderr)
         return 2

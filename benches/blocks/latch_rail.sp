@@ -10,7 +10,7 @@ latch of n1 after the input visits a rail
 .temp 27
 .param vdd=3.3 vddl=1.2 offset=-5m start=0 stop=1
 
-.include ../../../build/netlist/ccii.spice
+.include ../../../build/pex/ccii.spice
 .include ../../../build/netlist/servo.spice
 .include ../../../build/netlist/bias.spice
 .include ../../../build/netlist/lvlshift.spice

@@ -3,6 +3,7 @@ overload recovery of the ADC input filter
 * overload.sp    input held at each rail, recovery to 1 mV
 * ---------------------------------------------------------------------------
 * corners: ss_cold ff_hot
+* extracted
 .include corner.spice
 
 * range and timing

@@ -1,6 +1,6 @@
 # aafilter design notes
 
-All figures in these notes come from ngspice runs of the schematic netlists (no extracted layout), at the corner and range given with each. Figures quoted from the sign-off name the bench of `signoff run signoff/aafilter.toml`.
+Figures in sections 2 to 4 come from ngspice runs of the schematic netlists (no extracted layout), at the corner and range given with each. Figures quoted from the sign-off name the bench of `signoff run signoff/aafilter.toml`.
 
 ## 1 Operating point of the whole filter
 
@@ -11,6 +11,8 @@ The first was X2. CCII2 drives only capacitors, so X2 had no DC path apart from 
 The second was the old servo, whose nodes ran at a few nanoamperes in the 1 MHz range. The new servo has no such node (doc/notes/servo.md).
 
 The third was the range switch in the bias block. It moved the cascode gate of the switched mirror halves between VCP and VDD through a transmission gate and a pull-up, driven by both range lines. With the level shifter driving it, gmin stepping failed in the 1 MHz range at every corner, and with a local complement of RNG_HB it failed in the 10 MHz range instead. A series pmos switch below each switched cascode, driven by RNG_HB alone, leaves no node that floats in either state. With it a plain operating point of the whole filter converged by gmin or source stepping at all five corners, both ranges and all three input levels (30 of 30 cases). After the servo's clamp was doubled (doc/notes/servo.md) the sign-off run missed it again at ff_cold in the 10 MHz range at VDD/2.
+
+With the drawn conveyor in place, the whole filter first took Magic's extraction as it is written, with each finger as its own device (361 devices per conveyor). Newton iteration, gmin stepping and source stepping then failed in the 1 MHz range at all three levels at tt, and each transient fallback took about 7 minutes and ended with 50 mV across Rin. The same extraction with its parallel fingers joined into multi-finger devices (tools/merge_fingers.py, 65 devices with the summed widths and junction areas) converged by gmin stepping in 8 s and gave the schematic's DC solution to seven digits. The filter's benches therefore simulate the joined netlist, build/pex/ccii.spice, which keeps every capacitance of the extraction.
 
 ## 2 Transient fallback of the operating point
 
