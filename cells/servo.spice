@@ -4,12 +4,10 @@
 .subckt servo INP INN CORR IB VDD VSS
 
 * sense low-pass
-XRP   INP   inp_f VSS rppd w=0.5u l=1000u b=10 m=1           ; 5.7 MOhm, above 100 R2 of the 1 MHz range at ff_hot
-XRN   INN   inn_f VSS rppd w=0.5u l=1000u b=10 m=1           ; matched to XRP
-XCP1  inp_f VSS cap_cmim w=68u l=68u m=1                     ; 14 pF with XCP2, 2 kHz pole
-XCP2  inp_f VSS cap_cmim w=68u l=68u m=1
-XCN1  inn_f VSS cap_cmim w=68u l=68u m=1                     ; matched to XCP1
-XCN2  inn_f VSS cap_cmim w=68u l=68u m=1
+* No capacitor goes to VSS here. The CM charge of the filtered nodes is drawn
+* from n1 through XRN and flows in Rin, so the input gates alone set the pole.
+XRP   INP   inp_f VSS rppd w=0.5u l=1000u b=40 m=1           ; 21 MOhm, the most that keeps 45 deg at ss_cold
+XRN   INN   inn_f VSS rppd w=0.5u l=1000u b=40 m=1           ; matched to XRP
 XCW1  inp_f VSS cparasitic C=10f
 XCW2  inn_f VSS cparasitic C=10f
 
@@ -43,10 +41,10 @@ XMBA  pa    IB    VSS VSS sg13_hv_nmos w=4u l=80u ng=1 m=1   ; 0.1 uA, n loads n
 XMBB  pb    IB    VSS VSS sg13_hv_nmos w=4u l=80u ng=1 m=1
 XMXA  nb    pa    VDD VDD sg13_hv_pmos w=40u l=40u ng=4 m=1
 XMXB  na    pb    VDD VDD sg13_hv_pmos w=40u l=40u ng=4 m=1
-XMLC  na    na    VSS VSS sg13_hv_nmos w=160u l=40u ng=16 m=1 ; sixteen fingers, divides by 16 into XMON
+XMLC  na    na    VSS VSS sg13_hv_nmos w=240u l=40u ng=24 m=1 ; 24 fingers, divides by 24 into XMON
 XMLD  nb    nb    VSS VSS sg13_hv_nmos w=40u l=40u ng=4 m=1
 XMOB  pc    nb    VSS VSS sg13_hv_nmos w=40u l=40u ng=4 m=1
-XMLE  pc    pc    VDD VDD sg13_hv_pmos w=160u l=40u ng=16 m=1 ; sixteen fingers, divides by 16 into XMOP
+XMLE  pc    pc    VDD VDD sg13_hv_pmos w=240u l=40u ng=24 m=1 ; 24 fingers, divides by 24 into XMOP
 XMOP  vc    pc    VDD VDD sg13_hv_pmos w=10u l=40u ng=1 m=1  ; one finger, sets the loop time constant
 XMON  vc    na    VSS VSS sg13_hv_nmos w=10u l=40u ng=1 m=1
 
@@ -55,45 +53,59 @@ XMH1  inp_f run_b inn_f VSS sg13_hv_nmos w=1u l=1u ng=1 m=1  ; shorts the sensed
 XMH2  inp_f run   inn_f VDD sg13_hv_pmos w=2u l=1u ng=1 m=1
 
 * integrator
-XCI1  vc    vref  cap_cmim w=110u l=110u m=1                 ; 132 pF in all, 400 us at ss_cold in the 1 MHz range
-XCI2  vc    vref  cap_cmim w=110u l=110u m=1
-XCI3  vc    vref  cap_cmim w=110u l=110u m=1
-XCI4  vc    vref  cap_cmim w=110u l=110u m=1
-XCI5  vc    vref  cap_cmim w=110u l=110u m=1
-XCI6  vc    vref  cap_cmim w=110u l=110u m=1
-XCI7  vc    vref  cap_cmim w=110u l=110u m=1
-XCI8  vc    vref  cap_cmim w=55u l=55u m=1
+* Every top plate sits on vref. The internal node of each cap_cmim then
+* hangs on the driven reference, not on vc, where the sign-off's node shunts
+* would leak 1.5 nA against the input stage's 0.15 uS.
+XCI1  vref  vc    cap_cmim w=110u l=110u m=1                 ; 145 pF in all, 400 us at ss_cold in the 1 MHz range
+XCI2  vref  vc    cap_cmim w=110u l=110u m=1
+XCI3  vref  vc    cap_cmim w=110u l=110u m=1
+XCI4  vref  vc    cap_cmim w=110u l=110u m=1
+XCI5  vref  vc    cap_cmim w=110u l=110u m=1
+XCI6  vref  vc    cap_cmim w=110u l=110u m=1
+XCI7  vref  vc    cap_cmim w=110u l=110u m=1
+XCI8  vref  vc    cap_cmim w=110u l=110u m=1
 XMK1  vc    vc    vref VSS sg13_hv_nmos w=1u l=4u ng=1 m=1   ; limits wind-up to about 1 V
 XMK2  vc    vc    vref VDD sg13_hv_pmos w=1u l=4u ng=1 m=1
 XCW3  vc    VSS   cparasitic C=20f
 
 * output pair
-XMOT  tail_o IB   VSS VSS sg13_hv_nmos w=80u l=8u ng=20 m=1  ; 4 IB, sets the correction clamp above CCII2's Z error
+XMOT  tail_o IB   VSS VSS sg13_hv_nmos w=60u l=8u ng=15 m=1  ; 3 IB, doubled by the output mirrors into the clamp
 XMO1  ga    vc    tail_o VSS sg13_hv_nmos w=200u l=1u ng=20 m=1 ; weak inversion, gm follows IB
 XMO2  gb    vref  tail_o VSS sg13_hv_nmos w=200u l=1u ng=20 m=1
-XMPA  ga    ga    VDD VDD sg13_hv_pmos w=400u l=2u ng=20 m=1
-XMPB  gb    gb    VDD VDD sg13_hv_pmos w=400u l=2u ng=20 m=1
-XMPC  gc    gb    VDD VDD sg13_hv_pmos w=400u l=2u ng=20 m=1
-XMNC  gc    gc    VSS VSS sg13_hv_nmos w=200u l=2u ng=10 m=1
+XMPA  ga    ga    VDD VDD sg13_hv_pmos w=200u l=2u ng=10 m=1
+XMPB  gb    gb    VDD VDD sg13_hv_pmos w=200u l=2u ng=10 m=1
+XMPC  gc    gb    VDD VDD sg13_hv_pmos w=200u l=2u ng=10 m=1
+XMNC  gc    gc    VSS VSS sg13_hv_nmos w=200u l=4u ng=10 m=1
 
 * output
-XMPO  so    ga    VDD VDD sg13_hv_pmos w=400u l=2u ng=20 m=1 ; weak inversion, saturated at 0.15 V
+* With 2.3 V across one n-channel device near VDD, its drain-to-bulk current
+* grew by 27 nA per volt at 15 uA and set Rout, so XMNI and XMNJ share it.
+XMPO  so    ga    VDD VDD sg13_hv_pmos w=400u l=2u ng=20 m=1 ; twice XMPA, clamp 6 IB
 XMPK  pk    vcp   so  VDD sg13_hv_pmos w=200u l=1u ng=10 m=1 ; small area keeps the CORR capacitance flat
 XMPJ  CORR  vref  pk  VDD sg13_hv_pmos w=4u l=0.5u ng=1 m=1  ; takes the high drop when CORR is low
-XMNJ  CORR  vref  nk  VSS sg13_hv_nmos w=4u l=0.5u ng=1 m=1  ; takes the high drop when CORR is high
-XMNK  nk    vcn   sn  VSS sg13_hv_nmos w=200u l=2u ng=10 m=1 ; 2 um for Rout at ff_hot, 0.3 V
-XMNO  sn    gc    VSS VSS sg13_hv_nmos w=200u l=2u ng=10 m=1 ; weak inversion, saturated at 0.15 V
+XMNI  CORR  vhi   nj  VSS sg13_hv_nmos w=4u l=0.5u ng=1 m=1  ; shares the high drop with XMNJ
+XMNJ  nj    vref  nk  VSS sg13_hv_nmos w=4u l=0.5u ng=1 m=1
+XMNK  nk    vcn   sn  VSS sg13_hv_nmos w=200u l=2u ng=10 m=1
+XMNO  sn    gc    VSS VSS sg13_hv_nmos w=400u l=4u ng=20 m=1 ; twice XMNC, clamp 6 IB
 XCW4  CORR  VSS   cparasitic C=10f
 
-* cascode bias
-XMB3  vcp   IB    VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1    ; 0.5 uA
-XMCP1 xp    vcp   VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1    ; drop across XMPO
-XMCP2 vcp   vcp   xp  VDD sg13_hv_pmos w=25u l=1u ng=1 m=1
-XMB4  vbq   IB    VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1    ; 0.5 uA
-XMB5  vbq   vbq   VDD VDD sg13_hv_pmos w=2u l=8u ng=1 m=1
-XMB6  vcn   vbq   VDD VDD sg13_hv_pmos w=2u l=8u ng=1 m=1
-XMCN2 vcn   vcn   xn  VSS sg13_hv_nmos w=20u l=2u ng=1 m=1
-XMCN1 xn    vcn   VSS VSS sg13_hv_nmos w=0.7u l=2u ng=1 m=1  ; drop across XMNO
+* cascode regulation, n side
+* The loop holds sn at vlo, so XMNO keeps its drain voltage at the low edge
+* and the stack no longer relies on the cascode's own output resistance.
+XMRT  tr    vbp   VDD VDD sg13_hv_pmos w=2u l=8u ng=1 m=1    ; 0.5 uA
+XMR1  vcn   sn    tr  VDD sg13_hv_pmos w=8u l=2u ng=1 m=1
+XMR2  rd    vlo   tr  VDD sg13_hv_pmos w=8u l=2u ng=1 m=1
+XMR3  rd    rd    VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
+XMR4  vcn   rd    VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
+XCC1  vcn   VSS   cap_cmim w=36u l=36u m=1                   ; 2 pF, holds the gate at 1 MHz and sets the loop's pole
+
+* cascode regulation, p side
+XMQT  tq    IB    VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1    ; 0.5 uA
+XMQ1  vcp   so    tq  VSS sg13_hv_nmos w=8u l=2u ng=1 m=1
+XMQ2  qd    vhi   tq  VSS sg13_hv_nmos w=8u l=2u ng=1 m=1
+XMQ3  qd    qd    VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMQ4  vcp   qd    VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1
+XCC2  VDD   vcp   cap_cmim w=36u l=36u m=1
 
 * window comparator, low edge
 XMWT1 twl   vbp   VDD VDD sg13_hv_pmos w=2u l=8u ng=1 m=1    ; 0.5 uA

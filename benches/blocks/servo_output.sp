@@ -64,11 +64,12 @@ foreach r 1 0
   end
   alterparam cac = 0
 
-  * correction range with the sense forced 50 mV either way
+  * correction range with the sense forced 200 mV either way, beyond what
+  * the clamp can null through Rin in either range
   alterparam level = $&half
   alterparam vcorr = $&half
   foreach k 1 -1
-    alterparam offset = {-0.05 * $k}
+    alterparam offset = {-0.2 * $k}
     reset
     op
     let icorr = i(vcorr) * 1e6
