@@ -34,11 +34,11 @@ xhold2    X2 N2 VSS rhigh w=0.5u l=100u m=1 b=0
 xr2       N1 N2 RNG_H RNG_HB VDD VSS rbank_r2
 xc2       N2 RNG_H RNG_HB VDD VSS cbank
 
-* Z2 also copies the current of CCII2's two Miller capacitors. n1 gets two
-* capacitors of the same size and n2 a third of their sum, so C1 = C1' = 3 C2
-* holds in both ranges and tracks the kit's capacitor corner.
-xbal1a    N1 VSS cap_cmim w=30u l=30u m=1
-xbal1b    N1 VSS cap_cmim w=30u l=30u m=1
+* Z2 also copies the current of CCII2's two Miller capacitors (2.7 pF), so
+* n1 needs that much more fixed load than X2 and n2 a third of it. The servo's
+* sense resistor and output put 1.55 pF on n1 beyond what xtrim2 balances, so
+* n1's own capacitor is the 1.15 pF left over.
+xbal1a    N1 VSS cap_cmim w=27.7u l=27.7u m=1
 xbal2     N2 VSS cap_cmim w=24u l=24u m=1
 
 * X2 carries less fixed load than n1 (Z2, the servo input), so it gets the
