@@ -338,3 +338,7 @@ C {lab_pin.sym} 12120 390 0 1 {name=l224 sig_type=std_logic lab=CNX}
 C {lab_pin.sym} 12080 420 0 0 {name=l225 sig_type=std_logic lab=ABN}
 C {lab_pin.sym} 12120 450 0 1 {name=l226 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 12120 420 0 1 {name=l227 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 12100 560 0 0 {name=CZN model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 12100 530 0 0 {name=l228 sig_type=std_logic lab=CNX}
+C {lab_pin.sym} 12100 590 0 0 {name=l229 sig_type=std_logic lab=GN}
+T {bypasses RZN above the crossover, keeps the gain margin with Z on X} 12220 550 0 0 0.25 0.25 {}

@@ -67,6 +67,7 @@ set devices {
     XCCN   cmim  X     CNX   -     -      30    30    1
     XRZP   pmos  CPX   ABP   GP    VDD    48    0.5   4
     XRZN   nmos  CNX   ABN   GN    VSS    20    0.5   2
+    XCZN   cmim  CNX   GN    -     -      11.5  11.5  1
 }
 
 # ===========================================================================
@@ -91,7 +92,7 @@ set rows {
     pcas1   p  VDD  down  {dummy MPOC MPZC MPZC MPOC MPOC MPZC MPZC MPOC MPOC MPZC MPZC MPOC dummy}
     pcas2   p  VDD  down  {dummy MPOC MPZC MPZC MPOC MPOC MPZC MPZC MPOC MPOC MPZC MPZC MPOC dummy}
     pout    p  VDD  down  {dummy MPO MPZ MPZ MPO MPO MPZ MPZ MPO MPO MPZ MPZ MPO MPO MPZ MPZ MPO dummy}
-    miller  c  -    -     {CCP CCN}
+    miller  c  -    -     {CCP CCN CZN}
 }
 
 set ports {Y X XS Z IB VDD VSS}
