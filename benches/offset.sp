@@ -29,6 +29,13 @@ rin    src   in    50
 xdut   in out range iref vdd vddl 0 aafilter
 cload  out   0     5p
 
+* node sets at the input level help Newton iteration in the 1 MHz range
+.nodeset v(xdut.x1)={vin_dc}
+.nodeset v(xdut.n1)={vin_dc}
+.nodeset v(xdut.xcore.n2)={vin_dc}
+.nodeset v(xdut.x2)={vin_dc}
+.nodeset v(out)={vin_dc}
+
 .option method=gear reltol=1e-4
 
 .control

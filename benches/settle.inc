@@ -55,6 +55,13 @@ rgrid4 grid4 0     1k
 xdut   in out range iref vdd vddl 0 aafilter
 cload  out   0     5p
 
+* node sets at the input level help Newton iteration in the 1 MHz range
+.nodeset v(xdut.x1)={hold}
+.nodeset v(xdut.n1)={hold}
+.nodeset v(xdut.xcore.n2)={hold}
+.nodeset v(xdut.x2)={hold}
+.nodeset v(out)={hold}
+
 .option method=gear reltol=1e-4
 
 .control

@@ -30,6 +30,13 @@ rin    src   in    50
 xdut   in out range iref vdd vddl 0 x1 xs1 x2 xs2 xs3 n1 os aafilter_core
 cload  out   0     5p
 
+* node sets at the input level help Newton iteration in the 1 MHz range
+.nodeset v(x1)={vin_dc}
+.nodeset v(n1)={vin_dc}
+.nodeset v(xdut.n2)={vin_dc}
+.nodeset v(x2)={vin_dc}
+.nodeset v(out)={vin_dc}
+
 * loop breaks, closed at DC; only the selected one is opened
 lbreak1  x1   xs1  {loop == 1 ? 1e9 : 1e-12}
 lbreak2  x2   xs2  {loop == 2 ? 1e9 : 1e-12}

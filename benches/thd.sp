@@ -24,6 +24,13 @@ rin    src   in    50
 xdut   in out range iref vdd vddl 0 aafilter
 cload  out   0     5p
 
+* node sets at the input level help Newton iteration in the 1 MHz range
+.nodeset v(xdut.x1)={vdd/2}
+.nodeset v(xdut.n1)={vdd/2}
+.nodeset v(xdut.xcore.n2)={vdd/2}
+.nodeset v(xdut.x2)={vdd/2}
+.nodeset v(out)={vdd/2}
+
 .option method=gear reltol=1e-4
 
 .control
