@@ -87,7 +87,7 @@ settle-seeds: netlist layout
 	  dir=build/records/$$bench/seed$$seed; mkdir -p $$dir; \
 	  cp $(KIT)/libs.tech/ngspice/.spiceinit $$dir/; \
 	  $(PYTHON) tools/corner.py tt --mismatch --extracted --seed $$seed > $$dir/corner.spice || exit 1; \
-	  echo ".option rshunt=1e11" >> $$dir/corner.spice; \
+	  echo ".option rshunt=1e10 gminfactor=2" >> $$dir/corner.spice; \
 	  sed -e 's#^\.include $$ROOT/top/aafilter.spice#.include corner.spice#' \
 	      -e 's#$$ROOT#$(CURDIR)#g' benches/$$bench.sp > $$dir/run.sp; \
 	  ( cd $$dir && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ngspice -b run.sp > run.log 2>&1 ) || status=1; \

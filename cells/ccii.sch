@@ -333,19 +333,8 @@ C {lab_pin.sym} 12080 280 0 0 {name=l221 sig_type=std_logic lab=ABP}
 C {lab_pin.sym} 12120 250 0 1 {name=l222 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 12120 280 0 1 {name=l223 sig_type=std_logic lab=VDD}
 T {zero resistor tracks 1/gm of the output pair} 12220 270 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 12100 420 0 0 {name=RZN l=0.5u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 12100 420 0 0 {name=RZN l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 12120 390 0 1 {name=l224 sig_type=std_logic lab=CNX}
 C {lab_pin.sym} 12080 420 0 0 {name=l225 sig_type=std_logic lab=ABN}
 C {lab_pin.sym} 12120 450 0 1 {name=l226 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 12120 420 0 1 {name=l227 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 12100 560 0 0 {name=RFP w=0.5u l=16.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 12100 530 0 0 {name=l228 sig_type=std_logic lab=CPX}
-C {lab_pin.sym} 12100 590 0 0 {name=l229 sig_type=std_logic lab=GP}
-T {fixed shunts cap the zero resistance in the 1 MHz range} 12220 550 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 12100 700 0 0 {name=RFN w=0.5u l=16.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 12100 670 0 0 {name=l230 sig_type=std_logic lab=CNX}
-C {lab_pin.sym} 12100 730 0 0 {name=l231 sig_type=std_logic lab=GN}
-C {sg13g2_pr/cap_cmim.sym} 12100 840 0 0 {name=CZN model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 12100 810 0 0 {name=l232 sig_type=std_logic lab=CNX}
-C {lab_pin.sym} 12100 870 0 0 {name=l233 sig_type=std_logic lab=GN}
-T {bypasses RZN above the crossover, keeps the gain margin with Z on X} 12220 830 0 0 0.25 0.25 {}

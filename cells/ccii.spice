@@ -87,9 +87,6 @@ XMNZ  ZNI   GN    VSS   VSS sg13_hv_nmos w=128u l=0.45u ng=16 m=1
 XCCP  X     CPX   cap_cmim w=30u l=30u m=1                           ; 1.35 pF, its current is copied into Z
 XCCN  X     CNX   cap_cmim w=30u l=30u m=1
 XRZP  CPX   ABP   GP    VDD sg13_hv_pmos w=48u  l=0.5u ng=4  m=1   ; zero resistor tracks 1/gm of the output pair
-XRZN  CNX   ABN   GN    VSS sg13_hv_nmos w=15u  l=0.5u ng=2  m=1
-XRFP  CPX   GP    VSS rppd w=0.5u l=16.4u m=1 b=0                       ; fixed shunts cap the zero resistance in the 1 MHz range
-XRFN  CNX   GN    VSS rppd w=0.5u l=16.4u m=1 b=0
-XCZN  CNX   GN    cap_cmim w=11.5u l=11.5u m=1                         ; bypasses RZN above the crossover, keeps the gain margin with Z on X
+XRZN  CNX   ABN   GN    VSS sg13_hv_nmos w=20u  l=0.5u ng=2  m=1
 
 .ends

@@ -66,10 +66,7 @@ set devices {
     XCCP   cmim  X     CPX   -     -      30    30    1
     XCCN   cmim  X     CNX   -     -      30    30    1
     XRZP   pmos  CPX   ABP   GP    VDD    48    0.5   4
-    XRZN   nmos  CNX   ABN   GN    VSS    15    0.5   2
-    XRFP   rppd  CPX   GP    -     -      0.5   16.4  1
-    XRFN   rppd  CNX   GN    -     -      0.5   16.4  1
-    XCZN   cmim  CNX   GN    -     -      11.5  11.5  1
+    XRZN   nmos  CNX   ABN   GN    VSS    20    0.5   2
 }
 
 # ===========================================================================
@@ -89,12 +86,12 @@ set rows {
     pinput  p  VDD  down  {MSW dummy MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 dummy MSW}
     pbias   p  VDD  down  {MB3 MB4 MB7 MB11 MB17 MB20 MB22 MB15 MB16 MFP MABP MSL MSR MSP
                            MB9 |SWM MB10}
-    nout    n  VSS  up    {RFP RFN dummy MNO MNZ MNZ MNO MNO MNZ MNZ MNO dummy}
+    nout    n  VSS  up    {dummy MNO MNZ MNZ MNO MNO MNZ MNZ MNO dummy}
     ncas    n  VSS  up    {dummy MNOC MNZC MNZC MNOC MNOC MNZC MNZC MNOC dummy}
     pcas1   p  VDD  down  {dummy MPOC MPZC MPZC MPOC MPOC MPZC MPZC MPOC MPOC MPZC MPZC MPOC dummy}
     pcas2   p  VDD  down  {dummy MPOC MPZC MPZC MPOC MPOC MPZC MPZC MPOC MPOC MPZC MPZC MPOC dummy}
     pout    p  VDD  down  {dummy MPO MPZ MPZ MPO MPO MPZ MPZ MPO MPO MPZ MPZ MPO MPO MPZ MPZ MPO dummy}
-    miller  c  -    -     {CCP CCN CZN}
+    miller  c  -    -     {CCP CCN}
 }
 
 set ports {Y X XS Z IB VDD VSS}

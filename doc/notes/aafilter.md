@@ -1,6 +1,6 @@
 # aafilter design notes
 
-Figures in sections 2 to 4 come from ngspice runs of the schematic netlists (no extracted layout), at the corner and range given with each. Figures quoted from the sign-off name the bench of `signoff run signoff/aafilter.toml`.
+Figures come from ngspice runs at the corner and range given with each. Runs from section 1's last paragraph on use the extracted ccii and the schematics of the other cells, and earlier figures use the schematics alone. Figures quoted from the sign-off name the bench of `signoff run signoff/aafilter.toml`.
 
 ## 1 Operating point of the whole filter
 
@@ -28,7 +28,7 @@ The plan's values assume ideal conveyors. The values used and the reasons are li
 | R2 (rbank_r2) | 7.25 kOhm | 41.5 kOhm | ratio 3.74 to Rin, as in the plan |
 | cbank fixed unit | 0.73 pF | 0.73 pF | the fixed loads of each node make up the rest of 2 pF |
 | cbank switched unit | 2 pF | 2 pF | joined in the 1 MHz range |
-| xbal1a, xbal1b on n1 | 2 x 1.35 pF | same | equal to CCII2's Miller capacitors, which Z2 copies into n1 |
+| xbal1a on n1 | 1.15 pF | same | CCII2's two Miller capacitors (2.7 pF), which Z2 copies into n1, less the 1.55 pF that the servo's sense resistor and output add to n1 |
 | xbal2 on n2 | 0.87 pF | same | a third of n1's extra load |
 | xtrim2 on X2 | 0.66 pF | same | n1 carries Z2 and the servo input, X2 does not |
 
@@ -42,4 +42,7 @@ settle1 misses 3 us at every corner. In the record at tt, a step from 1.3 V to 0
 2. The servo now senses the voltage across Rin. settle1 gave 15.9 us to 94.9 us at tt, with errors of 0.8 mV to 1.8 mV left in the second half of each 100 us window.
 3. The servo bias in the 1 MHz range was cut from a quarter to an eighth of the 10 MHz value, which lengthened its time constant to 1.45 ms to 1.7 ms. settle1 still gave 2.05 us to over 100 us, so the error does not come from the servo's linear response to the charge through Rin. The change was taken back.
 
-The path by which the step reaches the integrator is not found yet. The coupling of CORR and INP into the output pair's tail and the comparator's input devices are the next suspects.
+Two further attempts found the cause and removed most of it:
+
+4. With the servo's CORR disconnected from n1 the tail stayed (settle1 at tt on the extracted ccii: 68 us, 22 us, over 100 us and 2.1 us, with 1.2 mV, 0.76 mV, 1.74 mV and 0.55 mV late), so the integrator was not its path. A probe of the first step showed V(n1) - V(X1) at +1.89 mV 3 us after it, falling with about 80 us, while CCII1, CCII3, the drop across R2 and the bias currents stayed flat. That is 170 nA leaving n1, which is 1 V over the 5.7 MOhm of the servo's INN low-pass charging its 14 pF. The servo now senses through 21 MOhm with no grounded capacitor (doc/notes/servo.md, section 12). settle1 at tt then gave 1.86 us to 2.1 us on three steps, and 65 us on the step that ends at VDD - 0.3 V, with 1.09 mV late. settle10 gave 232 ns to 288 ns.
+5. The 10 GOhm node shunts of the sign-off options leak about 165 pA from the servo's integrator, which its input stage balances with a few millivolts across Rin, and that equilibrium moves with the level. With 1 TOhm shunts the same settle1 run met 3 us on every step (1.92 us to 2.18 us, 0.26 mV to 0.44 mV late) and settle10 gave 221 ns to 287 ns. The 1 TOhm shunts could not be kept, because 10 of the 30 mismatch samples of the offset run then fell back to the transient operating point at tt, so the sign-off keeps 10 GOhm and the step to VDD - 0.3 V still misses there. A servo whose integrator is driven harder than 0.15 uS in the 1 MHz range would not see this leak.

@@ -1,6 +1,6 @@
 # ccii design notes
 
-The figures in sections 2 to 11 come from the block decks in benches/blocks, run by tools/block.sh on the netlist made from the schematic. Section 12 gives the filter's own benches, run on the extracted cell. The 10 MHz range runs at IB = 20 µA and the 1 MHz range at IB = 5 µA.
+All figures in these notes come from the block decks in benches/blocks, run by tools/block.sh on the netlist made from the schematic (no extracted layout). The 10 MHz range runs at IB = 20 µA and the 1 MHz range at IB = 5 µA.
 
 ## 1 Design
 
@@ -15,11 +15,9 @@ The conveyor is a two-stage Miller follower. A p pair and an n pair in parallel 
 | MPOC, MPZC | 576 µm / 0.8 µm | pmos cascodes |
 | MNOC, MNZC | 256 µm / 1 µm | nmos cascodes |
 | CCP, CCN | cap_cmim 30 µm × 30 µm | Miller capacitors from X, 1.35 pF each at tt |
-| RZP, RZN | 48 µm / 0.5 µm pmos, 15 µm / 0.5 µm nmos | zero resistors on the gate side |
-| RFP, RFN | rppd 0.5 µm × 16.4 µm, 8.6 kΩ at tt | fixed shunts across RZP and RZN |
-| CZN | cap_cmim 11.5 µm × 11.5 µm, 0.2 pF | bypass across RZN |
+| RZP, RZN | 48 µm / 0.5 µm pmos, 20 µm / 0.5 µm nmos | zero resistors on the gate side |
 
-The zero resistors are triode devices whose gates sit on the class-AB references ABP and ABN, so their channel follows the bias. Each has a fixed rppd in parallel, which holds the zero resistance down in the 1 MHz range. The nmos device is three quarters of its former width, so that with its shunt it keeps about its old value at IB = 20 µA. At tt the pairs come to about 1.05 kΩ and 1.9 kΩ at IB = 20 µA and 2.3 kΩ and 4.6 kΩ at IB = 5 µA, against 3.2 kΩ and 7.6 kΩ for the MOS devices alone. These values are scaled from the device widths and were not measured on their own. CZN shorts RZN above about 100 MHz in the 1 MHz range, where the loop with Z tied to X reaches its phase crossing.
+The zero resistors are triode devices whose gates sit on the class-AB references ABP and ABN, so their channel follows the bias. At tt they are 1.2 kΩ and 1.9 kΩ at IB = 20 µA and 3.2 kΩ and 7.6 kΩ at IB = 5 µA, which tracks 1/gm of the output pair.
 
 ## 2 Output gate capacitance limited the bandwidth
 
@@ -27,11 +25,7 @@ The output devices must sit in moderate inversion to reach 4 mS on 137 µA, and 
 
 ## 3 A fixed zero resistor made the loop flat with Z tied to X
 
-A 5 kΩ rppd in series with each Miller capacitor gave 62 to 71 MHz into 6.5 pF at tt. With Z tied to X, as for CCII1 and CCII3, the output gm doubles and the loop gain above the capacitor's corner settles near gm1·Rz times the output stage gain instead of falling. Into 5 pF at ss_cold this left 11 degrees and 1.1 dB of gain margin at 2.7 V. A resistor small enough for that case cost the 1 MHz range its margin, because the output gm falls by only about 3 when IB falls by 4. The zero resistors are now MOS devices biased from the class-AB references, placed between the capacitor and the gate, so Rz rises in the 1 MHz range. The lowest margins of the block decks were then 53 degrees and 10 dB.
-
-On the extracted cell in the filter this left too little gain margin at ff_cold in the 1 MHz range (stability bench). Conveyor 1 gave 9.07 dB to 9.86 dB and conveyor 3 9.15 dB to 9.32 dB, because RZN rises to about 7.6 kΩ at IB = 5 µA and lifts the flat part of the loop gain. The extracted wiring costs about 3 dB more than the schematic in the block deck with Z tied to X into 5 pF, and no single group of wiring capacitances (GP and GN, the output cascode nodes, CPX and CNX, X and Z) accounts for it.
-
-A 0.2 pF capacitor across RZN alone (CZN) restored conveyor 1 (12.1 dB or more), but conveyor 3 stayed at 9.9 dB in the 1 MHz range. Its phase crosses −180 degrees near 55 MHz there, below the corner of RZN and CZN. Fixed shunts of about 4 kΩ across the full-width MOS devices gave 12 dB or more everywhere but lowered the 10 MHz bandwidth into 6.5 pF at VDD − 0.3 V from 49.9 MHz to 45.8 MHz at ff_cold. The cell therefore narrows RZN to 15 µm and puts 8.6 kΩ across both zero resistors, so that the 10 MHz range keeps about its resistance while the 1 MHz range drops by a factor of 1.4 to 1.6. The cost is phase margin with C1' in the 1 MHz range, about 3 degrees in the block decks, and closed-loop peaking there (section 10).
+A 5 kΩ rppd in series with each Miller capacitor gave 62 to 71 MHz into 6.5 pF at tt. With Z tied to X, as for CCII1 and CCII3, the output gm doubles and the loop gain above the capacitor's corner settles near gm1·Rz times the output stage gain instead of falling. Into 5 pF at ss_cold this left 11 degrees and 1.1 dB of gain margin at 2.7 V. A resistor small enough for that case cost the 1 MHz range its margin, because the output gm falls by only about 3 when IB falls by 4. The zero resistors are now MOS devices biased from the class-AB references, placed between the capacitor and the gate, so Rz rises in the 1 MHz range. The lowest margins are now 53 degrees and 10 dB.
 
 ## 4 Output stacks leave saturation at the window edges
 
@@ -63,11 +57,11 @@ The figures below are the worst case over the three input levels, 0.3 V, VDD/2 a
 
 | Figure | Deck | Target | tt 10 MHz | ss_cold 10 MHz | ff_hot 10 MHz | tt 1 MHz | ss_cold 1 MHz | ff_hot 1 MHz |
 |---|---|---|---|---|---|---|---|---|
-| Bandwidth into C1' (MHz) | ccii_bw | 60 and 6 or more | 31.4 to 33.0 | 33.9 to 45.0 | 29.8 to 33.6 | 10.3 to 10.6 | 11.0 to 12.0 | 10.0 to 10.3 |
-| Bandwidth change over the levels (%) | ccii_bw | as little as possible | 5.0 | 32.8 | 12.7 | 3.6 | 9.5 | 3.9 |
-| Peaking (dB) | ccii_bw | 1 or less | 0.34 | 0.24 | 0.55 | 1.19 | 1.06 | 1.54 |
-| Phase margin, all loads (deg) | ccii_loop | 60, limit 45 | 60.4 | 61.4 | 58.4 | 52.4 | 53.1 | 50.1 |
-| Gain margin, all loads (dB) | ccii_loop | 10 or more | 14.6 | 13.7 | 15.1 | 16.9 | 15.8 | 17.1 |
+| Bandwidth into C1' (MHz) | ccii_bw | 60 and 6 or more | 30.9 to 32.3 | 32.3 to 43.4 | 29.3 to 33.2 | 10.0 to 11.0 | 10.8 to 13.2 | 9.9 to 10.2 |
+| Bandwidth change over the levels (%) | ccii_bw | as little as possible | 4.8 | 34.4 | 13.3 | 10.2 | 21.3 | 2.7 |
+| Peaking (dB) | ccii_bw | 1 or less | 0.31 | 0.16 | 0.50 | 0.81 | 0.73 | 1.11 |
+| Phase margin, all loads (deg) | ccii_loop | 60, limit 45 | 61.1 | 62.3 | 59.1 | 55.2 | 55.3 | 53.2 |
+| Gain margin, all loads (dB) | ccii_loop | 10 or more | 13.3 | 12.1 | 14.8 | 12.6 | 10.1 | 14.3 |
 | Y to X chord gain, lowest | ccii_dc | 0.9998 or more | 0.999996 | 0.999978 | 0.999991 | 0.999999 | 0.999977 | 0.999999 |
 | Z output resistance at 0.3 V / VDD − 0.3 V (MΩ) | ccii_zout | 0.92 and 4.6 | 0.13 / 0.20 | 0.31 / 0.52 | 0.06 / 0.09 | 0.82 / 0.69 | 1.17 / 1.37 | 0.55 / 0.37 |
 | Z output resistance at 0.2 V / VDD − 0.2 V (MΩ) | ccii_zout | saturated | 0.014 / 0.021 | 0.031 / 0.053 | 0.009 / 0.012 | 0.21 / 0.26 | 0.51 / 0.75 | 0.10 / 0.12 |
@@ -81,36 +75,12 @@ The figures below are the worst case over the three input levels, 0.3 V, VDD/2 a
 | Supply at VDD/2, IB included (mA) | ccii_dc | 0.42 and 0.115 | 0.418 | 0.389 | 0.458 | 0.119 | 0.104 | 0.131 |
 | Input noise at 1 MHz (nV/√Hz) | ccii_noise | 10 or less | 13.6 | 10.3 | 15.5 | 23.2 | 18.7 | 27.0 |
 
-The rows for the Z copy and output resistance, the DC figures, offset and noise were last run before the zero-resistor shunts and CZN were added. The shunts and CZN carry no DC current, and the supply at VDD/2 at tt was run again with the same result (0.418 mA and 0.119 mA).
-
 The bandwidth jump at ss_cold comes from the handover, which falls on VDD/2 there. With both pairs conducting, the closed-loop bandwidth rises by about a third, so the two pairs do not yet hold a constant gm through the handover.
 
 ## 11 Open items
 
-The closed-loop bandwidth in the 10 MHz range is about half the 60 MHz target (section 2), the Z output resistance and saturation at the window edges miss (section 4), and the Z copy, idle current, Y capacitance, offset, noise and the 1 MHz supply miss their targets by the amounts in section 10. The filter's stability row has 11.6 dB or more of gain margin on the extracted cell, but its tt run does not reach an operating point in the 1 MHz range at VDD − 0.3 V (section 12). The 1 MHz peaking now exceeds 1 dB at tt and ss_cold as well as at ff_hot. The offset is set by the fold sinks and the p pair's reduced gm with its well on VDD. Sinks of 4 µm length with a 2 µm fold mirror brought it to 1.6 mV to 1.9 mV at tt but slowed the fold mirror and raised the 1 MHz peaking to 1.9 dB, so they were not kept.
+The closed-loop bandwidth in the 10 MHz range is about half the 60 MHz target (section 2), the Z output resistance and saturation at the window edges miss (section 4), and the Z copy, idle current, Y capacitance, offset, noise and the 1 MHz supply miss their targets by the amounts in section 10. The offset is set by the fold sinks and the p pair's reduced gm with its well on VDD. Sinks of 4 µm length with a 2 µm fold mirror brought it to 1.6 mV to 1.9 mV at tt but slowed the fold mirror and raised the 1 MHz peaking to 1.9 dB, so they were not kept.
 
-## 12 Figures in the filter
+## 12 Shunted zero resistors, taken back
 
-These figures come from the filter's own benches (`signoff sim signoff/aafilter.toml BENCH --corner CORNER`) with the extracted ccii, build/pex/ccii.spice, in every conveyor and the other cells from their schematics. The gain margin of the stability bench must be 10 dB or more, and the cell is designed for 11 dB. The table below gives the lowest gain margin of each loop over the three input levels, for the 10 MHz range and then the 1 MHz range, and the lowest phase margin of the corner.
-
-| Corner | Conveyor 1 (dB) | Conveyor 2 (dB) | Conveyor 3 (dB) | Servo (dB) | Lowest phase margin (deg) |
-|---|---|---|---|---|---|
-| tt | 15.4 / 21.2 | 13.9 / 19.0 | 13.9 / 18.3 | 35.3 / 39.1 | 54.1, conveyor 2, 10 MHz |
-| ss_cold | 13.5 / 16.2 | 12.2 / 16.9 | 11.6 / 15.3 | 33.1 / 34.2 | 56.3, servo, 10 MHz |
-| ss_hot | 17.1 / 19.8 | 15.4 / 19.1 | 15.7 / 18.3 | 37.6 / 39.2 | 53.2, conveyor 2, 10 MHz |
-| ff_cold | 13.3 / 16.1 | 12.0 / 15.4 | 11.8 / 14.2 | 32.1 / 33.3 | 55.8, conveyor 2, 10 MHz |
-| ff_hot | 16.7 / 19.6 | 14.7 / 17.5 | 14.8 / 17.3 | 36.7 / 38.5 | 51.4, conveyor 2, 10 MHz |
-
-At ff_cold the cell before CZN and the shunts gave 9.07 dB to 9.86 dB on conveyor 1 and 9.15 dB to 9.32 dB on conveyor 3 in the 1 MHz range, and 57 degrees or more of phase margin. In the 1 MHz range the lowest phase margin is 63.9 degrees, on conveyor 2 at ss_cold and ff_hot.
-
-At tt the operating point at VDD − 0.3 V in the 1 MHz range fails in all four loops. Newton, gmin stepping and source stepping fail, and ngspice's transient fallback stops with 'timestep too small', so the tt 1 MHz figures above cover only 0.3 V and VDD/2 and the tt row is not measured. The same deck and netlist run by hand outside `signoff sim`, with the kit's .spiceinit, converge without the fallback and give 18.3 dB and 83.4 degrees on conveyor 1 at that level. That figure is not settled. Every other run of this section reached its operating point without the transient fallback.
-
-The cutoff frequencies from the ac bench are listed below, lowest to highest over the three input levels. The limits at tt are 9.5 MHz to 10.5 MHz and 0.95 MHz to 1.05 MHz.
-
-| Corner | 10 MHz range (MHz) | 1 MHz range (MHz) | Ratio at VDD/2 |
-|---|---|---|---|
-| tt | 9.781 to 9.898 | 1.003 to 1.011 | 1.030 |
-| ss_cold | 8.674 to 8.853 | 0.861 to 0.862 | 0.974 |
-| ff_hot | 11.05 to 11.27 | 1.178 to 1.196 | 1.061 |
-
-Before CZN and the shunts the tt cutoffs were 9.71 MHz to 9.84 MHz and 0.997 MHz to 1.004 MHz.
+The filter's gain margin on the extracted cell is 9.07 dB to 9.86 dB for conveyor 1 and 9.15 dB to 9.32 dB for conveyor 3 in the 1 MHz range at ff_cold (stability bench), against 10 dB. A 0.2 pF cap_cmim across the nmos zero resistor and fixed rppd shunts of about 8.6 kOhm across both zero resistors, with the nmos zero resistor cut to 15 um, lowered the zero resistance in the 1 MHz range from 3.2 kOhm and 7.6 kOhm to about 2.3 kOhm and 4.6 kOhm. The lowest gain margin over the five corners then rose to 11.6 dB and the bandwidth into 6.5 pF rose slightly at every corner. With that cell and the servo of doc/notes/servo.md, section 12, together in the filter, the operating point at ff_cold in the 10 MHz range at 0.3 V was lost (Newton iteration, gmin and source stepping and the transient fallback all failed), so ac, dc and settle10 at ff_cold read no value. Either cell alone with the other's previous version converged there. The change was taken back, and the gain margin stays open.

@@ -1,6 +1,6 @@
 # ccii layout notes
 
-The ccii cell is drawn by one Magic Tcl script, layout/ccii.tcl, which places the kit's own hv MOS and cap_cmim generators and draws its own wiring. `make layout` writes build/gds/ccii.gds and `make layout-png` renders doc/ccii_layout.png from it. The device table at the top of the script repeats the ccii schematic line by line, and the placement is a short list of rows, so a new schematic changes only those two tables. The script stops with a message when a device is missing from the rows or its fingers do not split evenly into its units. The present layout matches the ccii schematic with the fixed shunts across its zero resistors (RFP, RFN) and the bypass capacitor CZN.
+The ccii cell is drawn by one Magic Tcl script, layout/ccii.tcl, which places the kit's own hv MOS and cap_cmim generators and draws its own wiring. `make layout` writes build/gds/ccii.gds and `make layout-png` renders doc/ccii_layout.png from it. The device table at the top of the script repeats the ccii schematic line by line, and the placement is a short list of rows, so a new schematic changes only those two tables. The script stops with a message when a device is missing from the rows or its fingers do not split evenly into its units. The present layout matches the ccii schematic dated 2026-12-24 10:14.
 
 ## 1 Floorplan
 
@@ -13,11 +13,11 @@ The cell is a stack of device rows with a routing channel under each row. The bi
 | pfold | MP3, MP4, MPC3, MPC4, MPT, RZP | NWell and n-tap on VDD |
 | pinput | p input pair MP1 and MP2, MSW | NWell and n-tap on VDD |
 | pbias | MB3, MB4, MB7, MB9, MB11, MB15 to MB17, MB20, MB22, MFP, MABP, MSL, MSR, MSP, and MB10 in its own well | NWell and n-tap on VDD, and on SWM for MB10 |
-| nout | RFP and RFN, then MNO and MNZ interdigitated | p-tap to VSS |
+| nout | MNO and MNZ, interdigitated | p-tap to VSS |
 | ncas | MNOC and MNZC, interdigitated | p-tap to VSS |
 | pcas1, pcas2 | MPOC and MPZC, interdigitated over two rows | NWell and n-tap on VDD |
 | pout | MPO and MPZ, interdigitated | NWell and n-tap on VDD |
-| miller | CCP, CCN, CZN | none |
+| miller | CCP, CCN | none |
 
 Each unit has its drains on one side and its sources and gate on the other. The nmos rows turn their drains up and the pmos rows turn theirs down. A row can hold more than one well, as pbias does for MB10, whose bulk is SWM.
 
@@ -39,36 +39,36 @@ Three couplings matter to the conveyor. Z and Y get lanes of their own next to t
 
 Each transistor row has a tie strip along both sides of each well: a p-tap on VSS beside the nmos and an n-tap on the well net inside the NWell of the pmos. The tallest fingers (20 um) therefore lie within about 11 um of a tie, inside the 20 um of LU.a and LU.b.
 
-The zero-resistor shunts RFP and RFN are placed with the kit's rppd generator at the left end of the nout row, on the substrate, so their third terminal is VSS. They sit ahead of the row's first dummy because a dummy copies the nearest device on its right first. Magic writes the rppd without the EXTBlock layer that the kit's PCell draws, so layout/extblock.py adds it over each resistor with 0.18 um enclosure. The two shunts are one generated cell, so the script reports one resistor covered.
+The script also places the kit's rppd generator, which the ccii schematic of 09:04 used for its zero resistors. Magic writes the rppd without the EXTBlock layer that the kit's PCell draws, so layout/extblock.py adds it over each resistor with 0.18 um enclosure. The present schematic has MOS zero resistors, and the script copies the GDS unchanged.
 
 ## 4 Size
 
-The cell measures 88.8 um by 287.3 um (25,510 um2). The height is set by the eleven rows and their channels, and the width by the miller row, which holds CZN beside the two Miller capacitors, and by the nout row with the two shunts. A two-column version (output stage beside the bias and input stages) was drawn once and measured 151.8 um by 192.3 um (28,295 um2). It shortened X but lengthened GP and GN, so the single column was kept for its smaller area.
+The cell measures 81.1 um by 280.3 um (22,730 um2). The height is set by the eleven rows and their channels, and the width by the two cascode rows and the pbias row. A two-column version (output stage beside the bias and input stages) was drawn once and measured 151.8 um by 192.3 um (28,295 um2). It shortened X but lengthened GP and GN, so the single column was kept for its smaller area.
 
 ## 5 Verification
 
-The results below come from `signoff run signoff/ccii.toml` on the present layout. The analog row is the closed-loop Y-to-X bandwidth into 6.5 pF at IB = 20 uA, at three input levels (0.3 V, VDD/2 and VDD - 0.3 V), against the 60 MHz target of the architecture, section 4.
+The results below come from `signoff run signoff/ccii.toml` on the layout of the ccii schematic dated 2026-12-24 10:14. The analog row is the closed-loop Y-to-X bandwidth into 6.5 pF at IB = 20 uA, at three input levels (0.3 V, VDD/2 and VDD - 0.3 V), against the 60 MHz target of the architecture, section 4.
 
 | Check | Result |
 |-------|--------|
 | DRC, kit KLayout deck | 0 errors |
-| LVS, Magic and netgen | match |
-| Extraction | 1931 fF of wiring capacitance |
+| LVS, Magic and netgen | refused (wire loads in the schematic, section 6.3); 58 devices and 7 ports match without them |
+| Extraction | 1911 fF of wiring capacitance |
 | Planted fault (ccii_nmos_ties_missing) | caught by drc (LU.b) |
 
 The kit deck checks the two rules that the specification asks to be measured: LU.b for the tie distance, and M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR for the space beside wide lines.
 
-The bandwidth row misses its target at every corner. The table below gives the lowest and highest of the three input levels on the extracted layout.
+The bandwidth row misses its target at every corner, on the schematic and on the extracted layout alike. The table below gives the lowest and highest of the three input levels.
 
-| Corner | Extracted (MHz) |
-|--------|-----------------|
-| tt | 34.0 to 35.2 |
-| ss_cold | 36.3 to 48.0 |
-| ss_hot | 25.1 to 26.4 |
-| ff_cold | 49.2 to 51.2 |
-| ff_hot | 32.4 to 35.8 |
+| Corner | Schematic (MHz) | Extracted (MHz) |
+|--------|-----------------|-----------------|
+| tt | 30.9 to 32.4 | 32.9 to 33.9 |
+| ss_cold | 32.3 to 43.4 | 33.6 to 45.9 |
+| ss_hot | 23.1 to 24.9 | 24.2 to 25.8 |
+| ff_cold | 45.0 to 45.4 | 48.7 to 49.6 |
+| ff_hot | 29.3 to 33.2 | 31.4 to 35.1 |
 
-The lowest value rose at every corner when CZN and the shunts were added, from 32.9 MHz, 33.6 MHz, 24.2 MHz, 48.7 MHz and 31.4 MHz in the order of the table. At ff_cold and VDD − 0.3 V alone the bandwidth fell by 0.5 MHz (49.9 MHz to 49.4 MHz in the same deck). The extracted cell reads a few MHz higher than the schematic, whose block figures are in the ccii design notes, section 10. The cause was not isolated.
+The extracted cell reads a few MHz higher than the schematic, which carries estimated wire loads of 30 fF on GP and GN and 20 fF on X and Z. The cause was not isolated.
 
 The Z copy was also checked by hand with the ccii_zcopy block deck at tt in the 10 MHz range, once on the schematic and once on the extracted netlist. The current gain of Z did not move. The excess capacitance copied into Z rose by 10 fF to 25 fF and the Z self capacitance fell by 21 fF to 28 fF across the three input levels. The extracted wiring is 152 fF on X and 113 fF on Z.
 
