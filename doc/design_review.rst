@@ -94,7 +94,7 @@ The first transistor-level filter was reviewed cell by cell against its sign-off
      - The IN - OUT servo finishes every step with its own time constant.
      - Serious
      - The servo integrates the voltage across Rin.
-     - settle10 and settle1 at every corner, each step watched for 30 us and 100 us against a settled operating point. Open: settle10 gives 335 ns to 396 ns on the step that ends at VDD - 0.3 V at every corner but ff_cold, and settle1 misses at every corner (doc/notes/aafilter.md, section 4).
+     - settle10 and settle1 at every corner, each step watched for 30 us and 100 us against a settled operating point, on the extracted ccii. Open: settle10 gives 312.8 ns to 347.6 ns at ss_cold and ss_hot on the step that ends at VDD - 0.3 V, and settle1 misses that step at every corner (doc/notes/aafilter.md, section 4).
    * - 13
      - The servo's output conductance is a tail of its own.
      - Serious
@@ -114,7 +114,7 @@ The first transistor-level filter was reviewed cell by cell against its sign-off
      - Transient fallback states are read as operating points.
      - Serious
      - A DC path for X2, a bias range switch with no floating node, the servo without nA nodes, and a fallback without a supply ramp.
-     - Every bench at every corner. Open where signoff still notes a fallback (pending list).
+     - Every bench at every corner, with node sets at the input level and gmin steps of 2. Open where signoff still notes a fallback: two offset samples at tt, and the stability deck's 1 MHz range (pending list).
    * - 17
      - The leaf schematics are typed out from SPICE.
      - Moderate

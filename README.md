@@ -48,21 +48,21 @@ The table below lists every locked row at the corners that the sign-off covers. 
 | Cutoff, 1 MHz range (ac.fc1_mhz) | 0.95 to 1.05 MHz at tt, 0.75 to 1.25 MHz | 0.996 to 1.004 MHz | 0.824 MHz (ss_hot), 1.227 MHz (ff_cold) | Met |
 | DC gain, both ranges (dc.gain10, dc.gain1) | 0.98 to 1.01 | 0.99997 to 1.0004 | 1.0022 (ff_hot) | Met |
 | THD, 2.4 Vpp 100 kHz (thd.thd10_db) | -50 dB, stretch -60 dB at tt | -68.5 dB | -65.5 dB (ss_hot) | Met, stretch met |
-| Settling, 10 MHz range (settle10.t10_ns) | 300 ns | 234 to 396 ns | 396 ns (tt) | Missed on the step that ends at VDD - 0.3 V |
-| Settling, 1 MHz range (settle1.t1_ns) | 3000 ns | 1.9 us to over 100 us | over 100 us | Missed |
-| Offset, 10 MHz range, three sigma (offset.os10_*) | 15 mV | -10.3 mV to -11.7 mV | tt only | Met |
-| Offset, 1 MHz range, three sigma (offset.os1_*) | 15 mV | -19.5 mV to -34.0 mV | tt only | Missed |
+| Settling, 10 MHz range (settle10.t10_ns) | 300 ns | 232 to 288 ns | 347.6 ns (ss_cold) | Missed at ss_cold and ss_hot on the step that ends at VDD - 0.3 V |
+| Settling, 1 MHz range (settle1.t1_ns) | 3000 ns | 1.86 us to 65 us | 90 us (ss_hot) | Missed on the step that ends at VDD - 0.3 V, the other steps settle in 1.5 us to 2.4 us |
+| Offset, 10 MHz range, three sigma (offset.os10_*) | 15 mV | -12.4 mV to +10.6 mV | tt only | Met |
+| Offset, 1 MHz range, three sigma (offset.os1_*) | 15 mV | -45.2 mV to +46.7 mV | tt only | Missed |
 | Noise, 1 kHz to 100 MHz (noise.vn10_uv) | 250 uV | 172 uV | 191 uV (ff_hot) | Met |
 | Supply current (idd.idd10_ma, idd.idd1_ma) | 1.6 mA, 0.45 mA | 1.350 mA, 0.400 mA | tt only | Met |
 | Rejection at ten times the cutoff (function.reject_db) | 38 dB at tt, 34 dB | 57.4 dB | 50.6 dB (ff_cold) | Met |
-| Phase and gain margin (stability.pm_deg, gm_db) | 45 deg, 10 dB | met | 49.1 deg (ff_hot), 9.71 dB (ff_cold, conveyor 1, 1 MHz range) | Gain margin missed at one loop |
+| Phase and gain margin (stability.pm_deg, gm_db) | 45 deg, 10 dB | 10 MHz range met | 1 MHz range not measured | The 1 MHz range loops reach no operating point in the stability deck |
 | Level shifter crossing (lvlshift.full_swing_ns), own row | 20 ns at ss_cold, VDD 3.6 V | | 6.14 ns | Met |
 
-Settling is measured against a settled operating point at each final level, and each step is watched for 30 us (10 MHz range) or 100 us (1 MHz range). The step reaches the servo's integrator, which then works the error off over hundreds of microseconds, and this tail sets both settling misses (doc/notes/aafilter.md, section 4). One mismatch sample of the offset run still takes its 1 MHz operating point at 0.3 V from ngspice's transient fallback, which leaves the servo unsettled, and the sign-off notes it.
+Settling is measured against a settled operating point at each final level, and each step is watched for 30 us (10 MHz range) or 100 us (1 MHz range). The slow tail of the first filter came from the servo's sense low-pass, which drew its charge from n1 through Rin, and that low-pass is gone. The step that ends at VDD - 0.3 V still leaves about 1 mV late in the 1 MHz range, because the 10 GOhm node shunts of the sign-off options leak from the servo's integrator (doc/notes/aafilter.md, section 4). Figures in this table come from `signoff run signoff/aafilter.toml` with the extracted ccii (build/pex/ccii.spice) and the schematics of the other cells.
 
 The overload block run (benches/blocks/overload.sp, whole filter on the schematic) holds the input at a rail for 20 us and releases it to 0.3 V from that rail. At ss_cold and ff_hot OUT is back within 1 mV of its settled value after 0.29 us to 0.42 us in the 10 MHz range, and after 1.6 us to 1.8 us from VSS and 10.7 us to 41.8 us from VDD in the 1 MHz range. No block latched.
 
-The drawn ccii (doc/ccii_layout.png, 81.1 um by 280.3 um) is clean in the kit's DRC deck in `signoff run signoff/ccii.toml`. Its LVS is refused while the schematic carries estimated wire loads, and its bandwidth row reads 24.2 MHz to 49.6 MHz on the extracted layout against 60 MHz.
+The drawn ccii (doc/ccii_layout.png, 81.1 um by 280.3 um) is clean in the kit's DRC deck and matches its schematic in LVS in `signoff run signoff/ccii.toml`, and its bandwidth row reads 24.2 MHz to 49.6 MHz on the extracted layout against 60 MHz. Every filter bench simulates the extracted cell with its fingers joined by tools/merge_fingers.py.
 
 ## 4 Set-up
 
@@ -87,6 +87,7 @@ The files of the project are listed below.
 | benches/blocks/*.sp | Block runs, each at the corners its line `* corners:` names |
 | layout/ccii.tcl, layout/layout.mk | Magic script that draws the ccii, and its make rules |
 | tools/corner.py, tools/block.sh | Model and supply header of a block run, and the block runner |
+| tools/merge_fingers.py | Joins the parallel fingers of the ccii's Magic extraction into build/pex/ccii.spice, the netlist that the filter benches simulate |
 | tools/thd.py | THD post-processor of the thd bench |
 | signoff/aafilter.toml, signoff/ccii.toml | Sign-off configurations, including the locked limits |
 | signoff/pending | Rows not met yet, and parts not built yet |

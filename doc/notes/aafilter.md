@@ -16,7 +16,9 @@ With the drawn conveyor in place, the whole filter first took Magic's extraction
 
 ## 2 Transient fallback of the operating point
 
-Where gmin and source stepping still fail (ff_cold in the 10 MHz range at VDD/2, and 3 of 30 mismatch samples in the first whole run), ngspice runs a transient operating point. With the supply ramp of 10 us that the first filter used, this fallback itself ended with "timestep too small" on the reference node and voided the bench. Without the ramp it finishes. It runs for 20 us, which is a tenth of the servo's time constant, so such a state is not settled. The fallback is slow at 1 ns steps, and a run at coarser steps failed in the same way, so a fallback of tens of servo time constants could not be made to run. With 10 GOhm on every node instead of 100 GOhm, the last whole run fell back only once, for mismatch sample 25 in the 1 MHz range at 0.3 V. That case is listed in the pending list with this reason.
+Where gmin and source stepping fail, ngspice runs a transient operating point of 20 us at 1 ns steps, a tenth of the servo's time constant, so such a state is not settled. With a supply ramp the fallback itself ended with "timestep too small", and coarser or longer fallbacks (100 ns and 1 us steps over 5 ms) failed in the same way, so a fallback of tens of servo time constants could not be made to run. The benches therefore aim at Newton iteration. Every node has 10 GOhm to ground, the filter benches set node sets at the input level on X1, n1, n2, X2 and OUT, and dynamic gmin stepping takes steps of 2. In trials on the failing mismatch samples each of the last two measures cleared some cases and together they cleared all of those tried. Shunts of 1 TOhm, which would remove the servo's leak (section 4), left 10 of 30 offset samples on the fallback and were not kept.
+
+In the last sign-off run (extracted ccii, servo of doc/notes/servo.md, section 12) the offset run at tt still fell back for samples 14 and 25 in the 1 MHz range at 0.3 V, and sample 28 found no operating point there. The stability deck found no operating point in the 1 MHz range at any corner, so its 1 MHz loops print no figure. Both stand in the pending list.
 
 ## 3 Element values
 
