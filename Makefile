@@ -86,7 +86,7 @@ settle-seeds: netlist layout
 	status=0; for seed in $(SEEDS); do for bench in settle10 settle1; do \
 	  dir=build/records/$$bench/seed$$seed; mkdir -p $$dir; \
 	  cp $(KIT)/libs.tech/ngspice/.spiceinit $$dir/; \
-	  $(PYTHON) tools/corner.py tt --mismatch --extracted --seed $$seed > $$dir/corner.spice || exit 1; \
+	  $(PYTHON) tools/corner.py tt --mismatch --use ccii=build/pex/ccii.spice --seed $$seed > $$dir/corner.spice || exit 1; \
 	  echo ".option rshunt=1e10 gminfactor=2" >> $$dir/corner.spice; \
 	  sed -e 's#^\.include $$ROOT/top/aafilter.spice#.include corner.spice#' \
 	      -e 's#$$ROOT#$(CURDIR)#g' benches/$$bench.sp > $$dir/run.sp; \

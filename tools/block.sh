@@ -6,7 +6,7 @@
 # A deck that names its corners on a line '* corners: tt ss_cold' includes
 # corner.spice, written for each corner by tools/corner.py. A line
 # '* mismatch' selects the kit's mismatch models, and '* extracted' the
-# extracted netlists of the drawn cells. Other decks hold their own
+# extracted netlist of the drawn ccii. Other decks hold their own
 # .lib lines and run once. CORNERS in the environment replaces the deck's
 # own list, for the crossing runs.
 set -u
@@ -18,7 +18,7 @@ corners=$(sed -n 's/^\* corners: *//p' "$deck" | head -n 1)
 [ -n "$corners" ] && [ -n "${CORNERS:-}" ] && corners=$CORNERS
 flags=""
 grep -q '^\* mismatch' "$deck" && flags="--mismatch"
-grep -q '^\* extracted' "$deck" && flags="$flags --extracted"
+grep -q '^\* extracted' "$deck" && flags="$flags --use ccii=$root/build/pex/ccii.spice"
 status=0
 
 run() {

@@ -2,14 +2,12 @@
 # ---------------------------------------------------------------------------
 # corner.py    model and supply header of a block run
 # ---------------------------------------------------------------------------
-"""Usage: corner.py CORNER [--mismatch] [--extracted] [--seed N] [--vdd V] [--use CELL=PATH] > corner.spice
+"""Usage: corner.py CORNER [--mismatch] [--seed N] [--vdd V] [--use CELL=PATH] > corner.spice
 
 Writes the .lib lines, temperature, supplies, cell netlists and the top level
 that a block deck includes as corner.spice. The locked corners are repeated here because a
 block run does not go through the sign-off configuration. The crossing
-corners put the supply or the passives at the opposite extreme. With
---extracted the drawn cells come from their extracted netlists, as in the
-whole filter's sign-off benches.
+corners put the supply or the passives at the opposite extreme.
 """
 import argparse
 import pathlib
@@ -32,10 +30,9 @@ CORNERS = {
 }
 
 CELLS = ["ccii", "servo", "bias", "lvlshift", "rbank_in", "rbank_r2", "cbank"]
-DRAWN = {"ccii": ROOT / "build" / "pex" / "ccii.spice"}
 
 
-def header(name, mismatch=False, vdd=None, use=(), seed=None, extracted=False):
+def header(name, mismatch=False, vdd=None, use=(), seed=None):
     if name not in CORNERS:
         raise KeyError(f"unknown corner {name}")
     process, temp, supply, logic, passive = CORNERS[name]
@@ -56,16 +53,12 @@ def header(name, mismatch=False, vdd=None, use=(), seed=None, extracted=False):
     if seed is not None:
         lines.append(f".option seed={seed}")
     paths = {cell: ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS}
-    if extracted:
-        paths.update(DRAWN)
     for entry in use:
         cell, _, path = entry.partition("=")
         if cell not in paths or not path:
             raise KeyError(f"bad --use {entry}")
         paths[cell] = pathlib.Path(path).resolve()
     for cell in CELLS:
-        if not paths[cell].is_file():
-            raise KeyError(f"no netlist {paths[cell]}")
         lines.append(f".include {paths[cell]}")
     lines.append(f".include {ROOT / 'top' / 'aafilter.spice'}")
     return "\n".join(lines) + "\n"
@@ -75,14 +68,12 @@ def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("corner")
     parser.add_argument("--mismatch", action="store_true")
-    parser.add_argument("--extracted", action="store_true")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--use", action="append", default=[])
     parser.add_argument("--seed", type=int)
     args = parser.parse_args(argv)
     try:
-        sys.stdout.write(header(args.corner, args.mismatch, args.vdd, args.use, args.seed,
-                                args.extracted))
+        sys.stdout.write(header(args.corner, args.mismatch, args.vdd, args.use, args.seed))
     except KeyError as error:
         print(f"corner.py: {error.args[0]}", file=sys.stderr)
         return 2
