@@ -3,14 +3,25 @@
 # ---------------------------------------------------------------------------
 
 CELLS    := ccii servo bias lvlshift rbank_in rbank_r2 cbank
-BENCHES  := ac dc thd settle10 settle1 offset noise idd stability function
 CONFIG   := signoff/aafilter.toml
 CONFIGS  := signoff/aafilter.toml signoff/ccii.toml
+JOBS     ?= $(shell nproc)
+
+# every bench of the filter's configuration, in its order
+BENCHES  := $(shell awk '/^\[\[bench\]\]/ { want = 1; next } want && /^name/ { gsub(/.*= *"|".*/, ""); print; want = 0 }' $(CONFIG))
 
 PDK_ROOT ?= /opt/pdk
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
-PYTHON   ?= python3
+
+# The project's Python is the system interpreter with its Debian packages
+# (python3-numpy, python3-scipy, python3-pytest, python3-matplotlib), seen
+# through a virtual environment under build/ so that every python3 that a
+# script or a bench's post command starts is the same one.
+SYSTEM_PYTHON ?= /usr/bin/python3
+VENV          := $(CURDIR)/build/venv
+PYTHON        := $(VENV)/bin/python3
+export PATH   := $(VENV)/bin:$(PATH)
 
 # xschem wants a writable ~/.xschem; give it one inside build/
 TOOLHOME := $(CURDIR)/build/home
@@ -20,19 +31,32 @@ XSCHEM   := HOME=$(TOOLHOME) PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCKS   := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all netlist schematics check-schematics sim blocks records settle-seeds crossings pytest signoff test clean
+.PHONY: all python netlist schematics check-schematics sim blocks records settle-seeds crossings pytest signoff test clean
 
 all: netlist
+
+# ===========================================================================
+# Python
+# ===========================================================================
+
+python: $(VENV)/ok
+
+$(VENV)/ok:
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv --without-pip --system-site-packages $(VENV)
+	$(PYTHON) -c 'import numpy, scipy, pytest' || \
+	  { echo "$(SYSTEM_PYTHON) lacks numpy, scipy or pytest: install python3-numpy python3-scipy python3-pytest"; exit 1; }
+	touch $@
 
 # ===========================================================================
 # Schematics and netlists
 # ===========================================================================
 
 # The schematics are typed out from the cell sources and committed
-schematics:
+schematics: python
 	for cell in $(CELLS); do $(PYTHON) tools/spice2sch.py cells/$$cell.spice cells/$$cell.sch || exit 1; done
 
-check-schematics:
+check-schematics: python
 	mkdir -p build/sch
 	for cell in $(CELLS); do \
 	  $(PYTHON) tools/spice2sch.py cells/$$cell.spice build/sch/$$cell.sch || exit 1; \
@@ -41,7 +65,7 @@ check-schematics:
 
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: cells/%.sch cells/%.spice tools/netcheck.py
+build/netlist/%.spice: cells/%.sch cells/%.spice tools/netcheck.py | $(VENV)/ok
 	mkdir -p $(TOOLHOME)/.xschem build/netlist
 	rm -f $@
 	$(XSCHEM) -o $(CURDIR)/build/netlist $<
@@ -52,13 +76,18 @@ build/netlist/%.spice: cells/%.sch cells/%.spice tools/netcheck.py
 # Simulation
 # ===========================================================================
 
-# Main job: every bench at the typical corner
+# Main job: every bench at the typical corner, then one summary of the rows.
+# signoff sim's own status is not used, because it is non-zero for pending
+# rows too; the summary exits 1 for a miss that is not pending and 2 for a
+# row that could not be measured.
 sim: netlist layout
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	mkdir -p build
+	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/sim 2>&1 | tee build/sim.log; \
+	$(PYTHON) tools/sim_summary.py $(CONFIG) signoff/pending build/sim.log $(BENCHES)
 
 # Block runs of single cells, outside the locked rows
 # Blocks run six at a time, each into its own log, printed in order after
-blocks: netlist layout
+blocks: netlist layout python
 	mkdir -p build/blocks; rm -f build/blocks/failed
 	printf '%s\n' $(BLOCKS) | xargs -P 6 -I{} sh -c \
 	  'tools/block.sh benches/blocks/{}.sp > build/blocks/{}.out 2>&1 || echo {} >> build/blocks/failed'; \
@@ -100,7 +129,7 @@ crossings: netlist layout
 # Tests and sign-off
 # ===========================================================================
 
-pytest:
+pytest: python
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist layout

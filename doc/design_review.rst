@@ -24,7 +24,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - Quiescent Z error of CCII2 through Rin gives 35 mV of offset at three sigma.
      - Serious
      - DC servo integrates the voltage across Rin into n1, Rin is the small resistor.
-     - offset bench, 30 samples, both ranges, three levels. Open: the 1 MHz rows and offset_10m_high miss (pending list).
+     - offset bench, 30 samples, both ranges, three levels. The 10 MHz rows are met (-11.4 mV to +11.2 mV at three sigma at tt). Open: the 1 MHz rows miss (-25.9 mV to +30.7 mV), set by sample 20, whose CCII2 Z error lies beyond the servo's clamp (pending list).
    * - 2
      - Z current noise of CCII2 through Rin exceeds the noise limit.
      - Serious
@@ -34,7 +34,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - Parasitics that do not follow the units move the cutoff, and a narrow TG adds 7 % to R.
      - Serious
      - Larger units, banks with a tap count for each range, TG variation under 1 % of its resistor.
-     - ac bench at three levels in both ranges at every corner, with fc_ratio_mid. The cutoff moves 3.6 % across the levels at tt. The TG's variation against the rescaled Rin is not run again.
+     - ac bench at three levels in both ranges at every corner, with fc_ratio_mid. In `make sim` at tt the cutoff moves 0.8 % across the levels in the 10 MHz range (9.78 MHz to 9.86 MHz) and 0.6 % in the 1 MHz range (1.004 MHz to 1.010 MHz). The TG's variation against the rescaled Rin is not run again.
    * - 4
      - CCII2 loses phase margin in the 1 MHz range.
      - Moderate
@@ -44,7 +44,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - Z of CCII2 copies the Miller and XS currents into n1 and raises Q.
      - Serious
      - The Miller capacitors are cap_cmim, and equal capacitors on n1 and a third of them on n2 keep C1 = C1' = 3 C2.
-     - Block run ccii_zcopy (further excess 415 fF to 622 fF, against 20 fF: open). ac bench.
+     - Block run ccii_zcopy at tt, ss_cold and ff_hot on the schematic (further excess 415 fF to 622 fF in the 10 MHz range and 153 fF to 646 fF in the 1 MHz range, against 20 fF: open). ac bench.
    * - 6
      - Z output conductance collapses 0.3 V from a rail and lowers R2.
      - Serious

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 PDK_ROOT   ?= /opt/pdk
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_RUN := build/layout/run
 

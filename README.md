@@ -2,7 +2,7 @@
 
 The aafilter is a unity-gain second-order Butterworth low-pass for the input of a SAR ADC on IHP SG13G2. It takes a rail-to-rail input, has a cutoff of 10 MHz or 1 MHz selected by one logic pin, and buffers its output into the SAR's 5 pF sampling capacitor. It runs from 3.0 V to 3.6 V and from -40 C to 85 C on the 3.3 V sg13_hv devices. The section is a Sallen-Key low-pass built from three identical second-generation current conveyors (CCII+), the kit's rppd resistors and grounded cap_cmim capacitors, so every signal node sits near the input voltage. A slow DC servo holds the DC current in Rin at zero, which removes the quiescent Z error of CCII2.
 
-The filter is in transistors and meets its cutoff, gain, distortion, noise, supply and rejection rows at the typical corner in both ranges. Settling in the 1 MHz range, settling at the slow corners, some offset rows and the parts that come later stand in the pending list (section 5).
+The filter is in transistors, with its conveyors drawn and extracted. At every corner it meets its cutoff, DC gain, THD, 1 MHz settling, noise, rejection and phase margin rows, in both ranges where the specification asks for both (THD and noise are specified in the 10 MHz range only). The 10 MHz offset rows and the typical supply rows are met. Settling in the 10 MHz range at the slow corners, the 1 MHz offset rows, the gain margin at ff_cold and the parts that come later stand in the pending list (section 5).
 
 ## 1 Block diagram
 
@@ -40,7 +40,7 @@ The analog top level, aafilter, has the following pins.
 
 ## 3 Results
 
-The table below lists every locked row at the corners that the sign-off covers. All figures come from `signoff run signoff/aafilter.toml` in a clean-clone run of `.ci/run` of this revision, in which every filter bench simulates the extracted ccii (build/pex/ccii.spice) and the schematic netlists of the other cells, with 100 GOhm node shunts; signoff noted no transient fallback operating point. Where a row holds several cases (input levels, steps, loops), the worst case is given.
+The table below lists every locked row at the corners that the sign-off covers. All figures come from `signoff run signoff/aafilter.toml` in a clean-clone run of `.ci/run` of this revision's circuits, with 100 GOhm node shunts, and signoff noted no transient fallback operating point. Every filter bench simulates the extracted ccii (build/pex/ccii.spice, Magic's extraction of the drawn cell) and the schematic netlists of the servo, bias, level shifter and banks. signoff's own lines say "met on the schematic" and list the schematic cells, because a configuration of kind models names the cells that stay schematic, and the ccii is the one cell that it takes from the layout. Where a row holds several cases (input levels, steps, loops), the worst case is given.
 
 | Row | Limit | tt | Worst corner | Status |
 |-----|-------|----|--------------|--------|
@@ -63,13 +63,15 @@ Settling is measured against a settled operating point at each final level, and 
 
 The overload block run (benches/blocks/overload.sp, whole filter with the extracted ccii) holds the input at a rail for 20 us and releases it to 0.3 V from that rail. At ss_cold and ff_hot OUT is back within 1 mV of its settled value after 0.30 us to 0.33 us in the 10 MHz range, and after 2.1 us (ff_hot) to 14.1 us (ss_cold) from VSS and 1.7 us to 1.8 us from VDD in the 1 MHz range. No block latched. The release from VSS at ss_cold misses the 3 us settle time that the plan asks of it; the crossings of process, supply and passives are in doc/notes/aafilter.md, section 8.
 
-The drawn ccii (doc/ccii_layout.png, 81.1 um by 280.3 um) is clean in the kit's DRC deck and matches its schematic in LVS in `signoff run signoff/ccii.toml`, and its bandwidth row reads 24.2 MHz to 49.6 MHz on the extracted layout against 60 MHz. Every filter bench simulates the extracted cell with its fingers joined by tools/merge_fingers.py.
+The function bench switches the range three times (to the 1 MHz range, back to 10 MHz, and to the 1 MHz range after the input has crossed the window) and prints recover_us, the time until OUT is within 1 mV of its servo-settled value. In `make sim` at tt the three range-switch recoveries are 1.72 us, 0.41 us and 3.60 us. The last is the rejoin of capacitor units that hold the old level. Each window is 30 us, so these figures cover the filter and only the start of the servo's re-settling.
+
+The drawn ccii (doc/ccii_layout.png, 81.1 um by 280.3 um) is clean in the kit's DRC deck and matches its schematic in LVS in `signoff run signoff/ccii.toml`. Its bandwidth row, the sign-off's ccii_bw bench on the extracted layout at the five corners, reads 24.2 MHz to 49.6 MHz against 60 MHz. Every filter bench simulates the extracted cell with its fingers joined by tools/merge_fingers.py.
 
 ## 4 Set-up
 
-Two commands do all the work. `make sim` netlists the cells and runs every bench at the typical corner, printing each figure against its limit. `make test` builds everything from source (netlists, the ccii GDS), runs the pytest tests, and then runs the block runs alongside `signoff run` on signoff/aafilter.toml and signoff/ccii.toml; it prints the block runs' log once both have ended and repeats the two verdicts last. A run of `.ci/run` on a clean clone of this revision's circuits took 19 minutes on eight cores, of which the filter's sign-off took 18 minutes; the stability deck at each corner is its longest run. `.ci/run` installs what it needs and calls `make test`.
+Two commands do all the work. `make sim` netlists the cells, builds the drawn ccii and its extraction, and runs every bench of signoff/aafilter.toml at the typical corner through `signoff sim`, on all cores. Each bench prints its figures and each row its value against its limit. It ends with one summary of the rows, which marks those that signoff/pending holds, and its exit status is 0 when every row is met or pending, 1 when a row missed that is not pending, and 2 when a bench could not run or a row could not be read. It took 9.5 minutes with six benches at a time at this revision, where the stability deck is the longest bench. `make test` builds everything from source (netlists, the ccii GDS), runs the pytest tests, and then runs the block runs alongside `signoff run` on signoff/aafilter.toml and signoff/ccii.toml. It prints the block runs' log once both have ended and repeats the two verdicts last. A run of `.ci/run` on a clean clone of this revision's circuits took 19 minutes on eight cores, of which the filter's sign-off took 18 minutes. `.ci/run` installs what it needs and calls `make test`.
 
-The project needs these tools on the PATH: ngspice 45, xschem, Magic, GNU make, patch, Python 3 with numpy, pytest and klayout, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the sign-off command of this machine. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs these tools on the PATH: ngspice 45, xschem, Magic, GNU make, patch, the system's Python 3 (/usr/bin/python3) with Debian's python3-numpy, python3-scipy, python3-pytest and python3-venv packages, a Python with the klayout module in `$PYTHON_EXE` (default /opt/eda/bin/python3), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the sign-off command of this machine. The system Python refuses `pip install` (PEP 668), so the Makefile builds a virtual environment under build/venv on that interpreter with its system packages, and puts it first on the PATH of every recipe. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 The block runs (`make blocks`) simulate single cells, and the whole filter for the overload case, at the corners each deck names, in their own folders under build/blocks. They are records, not locked rows. `make records` runs the longer records outside CI: settle10 and settle1 on five mismatch seeds, and each block's shortest run at the crossings of process, supply and passives.
 
@@ -95,6 +97,6 @@ The files of the project are listed below.
 | doc/design_review.rst | Review findings with the runs that cover them |
 | doc/notes/*.md | Design failures met on the way, with cause and fix |
 
-The following departures from the plan are deliberate. The two resistor banks are separate cells (rbank_in and rbank_r2), because an xschem schematic netlisted as a subcircuit carries no parameters. Each bank bypasses its extra section with one gate in the 10 MHz range instead of tapping each range. The resistors sit below the plan's values because the conveyors close at 29 MHz to 43 MHz instead of 60 MHz (doc/notes/aafilter.md, section 3). The bias block takes RNG_HB alone, and a 324 kOhm resistor gives X2 a DC path, because both let ngspice find the whole filter's operating point (doc/notes/aafilter.md, section 1). The benches add 100 GOhm from every node to ground for the same reason.
+The following departures from the plan are deliberate. The two resistor banks are separate cells (rbank_in and rbank_r2), because an xschem schematic netlisted as a subcircuit carries no parameters. Each bank bypasses its extra section with one gate in the 10 MHz range instead of tapping each range. The resistors sit below the plan's values because the conveyors close at 29 MHz to 43 MHz instead of 60 MHz in the ccii_bw block runs (schematic, tt, ss_cold and ff_hot, doc/notes/ccii.md, section 10), which the sign-off's ccii_bandwidth row confirms on the extracted layout at five corners with 24.2 MHz to 49.6 MHz (doc/notes/aafilter.md, section 3). The bias block takes RNG_HB alone, and a 324 kOhm resistor gives X2 a DC path, because both let ngspice find the whole filter's operating point (doc/notes/aafilter.md, section 1). The benches add 100 GOhm from every node to ground for the same reason.
 
-Not built yet: range_ctrl with READY and BIAS_OK, the Python model and its cutoff comparison, the datasheet, the model and logic faults, and the filter's rows on the extracted ccii.
+Not built yet: range_ctrl with READY and BIAS_OK, the Python model and its cutoff comparison, the datasheet, and the model and logic faults.

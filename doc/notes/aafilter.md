@@ -38,7 +38,7 @@ The plan's values assume ideal conveyors. The values used and the reasons are li
 | xbal2 on n2 | 0.87 pF | same | a third of n1's extra load |
 | xtrim2 on X2 | 0.66 pF | same | n1 carries Z2 and the servo input, X2 does not |
 
-The conveyors close at 29 MHz to 43 MHz (doc/notes/ccii.md), so their lag still lowers the 10 MHz cutoff by about 15 %. The resistors therefore sit below the plan's values, more in the 10 MHz range than in the 1 MHz range, and the ratio between the ranges is 5.7 instead of 5. With these values the ac bench at tt gives 9.69 MHz to 10.05 MHz across the three input levels and 0.996 MHz to 1.004 MHz.
+The conveyors close at 29 MHz to 43 MHz in the ccii_bw block runs on the schematic (doc/notes/ccii.md, section 10), and at 24.2 MHz to 49.6 MHz in the sign-off's ccii_bandwidth row on the extracted layout at five corners, so their lag still lowers the 10 MHz cutoff by about 15 %. The resistors therefore sit below the plan's values, more in the 10 MHz range than in the 1 MHz range, and the ratio between the ranges is 5.7 instead of 5. With these values and the extracted ccii, the ac bench in `make sim` at tt gives 9.78 MHz to 9.86 MHz across the three input levels and 1.004 MHz to 1.010 MHz. The first filter with the schematic ccii gave 9.69 MHz to 10.05 MHz and 0.996 MHz to 1.004 MHz.
 
 ## 4 Settling in the 1 MHz range
 
@@ -80,6 +80,8 @@ The first stability deck opened each conveyor loop at XS, and the servo loop at 
 In the run of section 2, settle10 misses 300 ns at ss_cold (345.9 ns) and ss_hot (326.5 ns) on the step from VDD - 1.3 V to VDD - 0.3 V, and at ss_hot also on the step from 0.3 V to 1.3 V (313.0 ns). The other steps at those corners settle in 259 ns to 276 ns. A run of that bench at ss_cold with X1, n1, n2, X2 and OUT written out shows the cause. X1 follows the 1 V step at about 6 V/us for its first 180 ns, and n1, n2, X2 and OUT trail it, so CCII1 slews. OUT then overshoots by 25 mV at 230 ns and swings to -2.7 mV at 320 ns before it stays within 1 mV. The steps that rise at low levels, where the p pair works, and the steps that fall at high levels settle in about 260 ns at ss_cold, so the slow case is a rising step while the n pair works.
 
 1. The n pair's tail (MNT) was widened from 18 um to 27 um in the extracted netlist of that run, which raises the n pair's tail by half. The step to VDD - 0.3 V then settled in 335.6 ns instead of 345.9 ns and the falling step from there in 228.6 ns instead of 261.1 ns, so the tail current is part of the limit but not all of it. The change was not drawn and is not in the cell.
+2. The tail mirrors of the handover (MSD, MNT and MSC, 4 um long) were shortened to 1 um at the same ratio of width to length in that netlist, in case the n pair's tail arrived late when the step crosses the handover. The step to VDD - 0.3 V then took 350.6 ns, so the mirrors are not the limit. Not kept.
+3. CCII1's internal nodes during that step show the limit. The n pair drives only the p-side fold: FPR falls onto the tail node TN within 20 ns, the p cascode MPC4 turns off, and GP falls by only 50 mV, because nothing but the floating class-AB pair pulls it down. Meanwhile X rises at 6 V/us and pushes GN up by 34 mV through the Miller capacitor CCN, which turns the output nmos further on against the step. The floating class-AB control (MABP, MABN) and its references (MB11, MB12, MB14, MB15) were doubled in width and current in that netlist to pass more of the fold's signal to GN. The step to VDD - 0.3 V then took 359.2 ns, and the step from 0.3 V to 1.3 V 208.7 ns instead of 261.1 ns. Not kept. The next attempt should give the n pair a path to the n-side fold as well, so that a rising step at the top of the window drives GN down directly.
 
 ## 8 Crossings of process, supply and passives
 
@@ -94,5 +96,3 @@ In the run of section 2, settle10 misses 300 ns at ss_cold (345.9 ns) and ss_hot
 | overload recovery, 1 MHz range, from VSS / from VDD (us) | 14.1 / 1.82 | 2.25 / 1.58 | 10.7 / 1.36 | 2.90 / 2.26 |
 
 A first run of the record shared the folder of overload at ss_cold with a block run that ran at the same time, and the log of that folder held both runs' lines; tools/block.sh now takes the folder for its runs from OUT, and the crossings write under build/records/crossings. The figures above come from a later run with no other run beside it. Every block worked at every crossing and no block latched. The servo's window stays within 150 mV to 250 mV. Two figures miss: the idle current spread reaches 4.1 % at ff_hot_lv against the plan's 1 % (already open at the locked corners), and in the 1 MHz range the output takes 10.7 us to 14.1 us at the slow, cold crossings to come back within 1 mV after an input held at VSS, against the settle time of 3 us that the plan asks once the servo holds (finding 19).
-2. The tail mirrors of the handover (MSD, MNT and MSC, 4 um long) were shortened to 1 um at the same ratio of width to length in that netlist, in case the n pair's tail arrived late when the step crosses the handover. The step to VDD - 0.3 V then took 350.6 ns, so the mirrors are not the limit. Not kept.
-3. CCII1's internal nodes during that step show the limit. The n pair drives only the p-side fold: FPR falls onto the tail node TN within 20 ns, the p cascode MPC4 turns off, and GP falls by only 50 mV, because nothing but the floating class-AB pair pulls it down. Meanwhile X rises at 6 V/us and pushes GN up by 34 mV through the Miller capacitor CCN, which turns the output nmos further on against the step. The floating class-AB control (MABP, MABN) and its references (MB11, MB12, MB14, MB15) were doubled in width and current in that netlist to pass more of the fold's signal to GN. The step to VDD - 0.3 V then took 359.2 ns, and the step from 0.3 V to 1.3 V 208.7 ns instead of 261.1 ns. Not kept. The next attempt should give the n pair a path to the n-side fold as well, so that a rising step at the top of the window drives GN down directly.

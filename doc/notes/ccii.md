@@ -1,6 +1,6 @@
 # ccii design notes
 
-All figures in these notes come from the block decks in benches/blocks, run by tools/block.sh on the netlist made from the schematic (no extracted layout). The 10 MHz range runs at IB = 20 µA and the 1 MHz range at IB = 5 µA.
+The figures of sections 1 to 11 come from the block decks in benches/blocks, run by tools/block.sh on the netlist made from the schematic (no extracted layout). Sections 12 to 14 give whole-filter figures from `signoff sim` on the extracted cell, and each names its run. The 10 MHz range runs at IB = 20 µA and the 1 MHz range at IB = 5 µA.
 
 ## 1 Design
 
@@ -83,7 +83,7 @@ The closed-loop bandwidth in the 10 MHz range is about half the 60 MHz target (s
 
 ## 12 Shunted zero resistors, taken back
 
-The filter's gain margin on the extracted cell is 9.07 dB to 9.86 dB for conveyor 1 and 9.15 dB to 9.32 dB for conveyor 3 in the 1 MHz range at ff_cold (stability bench), against 10 dB. A 0.2 pF cap_cmim across the nmos zero resistor and fixed rppd shunts of about 8.6 kOhm across both zero resistors, with the nmos zero resistor cut to 15 um, lowered the zero resistance in the 1 MHz range from 3.2 kOhm and 7.6 kOhm to about 2.3 kOhm and 4.6 kOhm. The lowest gain margin over the five corners then rose to 11.6 dB and the bandwidth into 6.5 pF rose slightly at every corner. With that cell and the servo of doc/notes/servo.md, section 12, together in the filter, the operating point at ff_cold in the 10 MHz range at 0.3 V was lost (Newton iteration, gmin and source stepping and the transient fallback all failed), so ac, dc and settle10 at ff_cold read no value. Either cell alone with the other's previous version converged there. The change was taken back, and the gain margin stays open.
+In the stability bench at ff_cold on the extracted cell, run with the servo of that time and 10 GOhm node shunts, the filter's gain margin was 9.07 dB to 9.86 dB for conveyor 1 and 9.15 dB to 9.32 dB for conveyor 3 in the 1 MHz range, against 10 dB. The present figures, from the clean-clone sign-off run with 100 GOhm shunts, are 8.97 dB to 10.0 dB and 9.23 dB to 9.38 dB (signoff/pending). A 0.2 pF cap_cmim across the nmos zero resistor and fixed rppd shunts of about 8.6 kOhm across both zero resistors, with the nmos zero resistor cut to 15 um, lowered the zero resistance in the 1 MHz range from 3.2 kOhm and 7.6 kOhm to about 2.3 kOhm and 4.6 kOhm. The lowest gain margin over the five corners then rose to 11.6 dB and the bandwidth into 6.5 pF rose slightly at every corner. With that cell and the servo of doc/notes/servo.md, section 12, together in the filter, the operating point at ff_cold in the 10 MHz range at 0.3 V was lost (Newton iteration, gmin and source stepping and the transient fallback all failed), so ac, dc and settle10 at ff_cold read no value. Either cell alone with the other's previous version converged there. The change was taken back, and the gain margin stays open.
 
 ## 13 Shunted zero resistors, second try, taken back
 

@@ -47,12 +47,12 @@ The cell measures 81.1 um by 280.3 um (22,730 um2). The height is set by the ele
 
 ## 5 Verification
 
-The results below come from `signoff run signoff/ccii.toml` on the layout of the ccii schematic dated 2026-12-24 10:14. The analog row is the closed-loop Y-to-X bandwidth into 6.5 pF at IB = 20 uA, at three input levels (0.3 V, VDD/2 and VDD - 0.3 V), against the 60 MHz target of the architecture, section 4.
+The results below come from `signoff run signoff/ccii.toml` on the drawn ccii of this revision (signoff 1.6c). The analog row is the closed-loop Y-to-X bandwidth into 6.5 pF at IB = 20 uA, at three input levels (0.3 V, VDD/2 and VDD - 0.3 V), against the 60 MHz target of the architecture, section 4.
 
 | Check | Result |
 |-------|--------|
 | DRC, kit KLayout deck | 0 errors |
-| LVS, Magic and netgen | refused (wire loads in the schematic, section 6.3); 58 devices and 7 ports match without them |
+| LVS, Magic and netgen | match |
 | Extraction | 1911 fF of wiring capacitance |
 | Planted fault (ccii_nmos_ties_missing) | caught by drc (LU.b) |
 
@@ -84,7 +84,7 @@ Magic's getcell places a cell by its lower-left corner unless a reference point 
 
 ### 6.3 Wire loads in the schematic
 
-LVS refuses the ccii schematic because it still holds the five cparasitic wire loads (XCW1 to XCW5), which a drawn cell must lose. With those five lines removed from a scratch copy of the netlist, LVS matches uniquely. The official check stays failed until the ccii schematic drops its wire loads.
+LVS refused the first drawn cell because its schematic still held five cparasitic wire loads (XCW1 to XCW5), which a drawn cell must lose. With those five lines removed from a scratch copy of the netlist, LVS matched uniquely. The ccii schematic then lost its wire loads, because the filter simulates the extracted cell, and the official LVS of `signoff run signoff/ccii.toml` has matched since.
 
 ### 6.4 Tie distance of 20 um fingers
 

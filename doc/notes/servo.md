@@ -82,9 +82,9 @@ The figures before this revision, from the same decks at tt, were 17.6 MOhm and 
 
 Three figures miss. The supply in the 10 MHz range is set by the output branches, which idle at 1.5 IB each so that the clamp reaches 6 IB. In the 1 MHz range the servo draws 13.79 uA at VDD/2 at tt instead of 14.70 uA, so the whole filter draws about 0.399 mA instead of 0.400 mA of its 0.45 mA. The noise is the shot noise of the output stage, now with 7.5 uA in each output branch, and the low-pass noise of 21 MOhm. The INN admittance at 100 MHz comes from the resistor's end capacitance (section 18).
 
-## 3 Filter figures
+## 3 Filter figures (history)
 
-The whole-filter settling figures at tt are listed in the following table. They come from `signoff sim signoff/aafilter.toml BENCH --corner tt` with this servo netlist and the drawn ccii, and every operating point of the two settling runs converged by Newton iteration.
+This section is kept as history. Its runs used 10 GOhm node shunts, and its 1 MHz offset figures include two samples read from the transient fallback, so every figure in it is superseded: settling by doc/notes/aafilter.md, section 4 (attempt 6, and the seed record), the offset by doc/notes/aafilter.md, section 5, and both by the results of the README. The whole-filter settling figures at tt are listed in the following table. They come from `signoff sim signoff/aafilter.toml BENCH --corner tt` with this servo netlist and the drawn ccii, and every operating point of the two settling runs converged by Newton iteration.
 
 | Bench | Step | Figure | Value | Late error | Limit |
 |---|---|---|---|---|---|
