@@ -31,7 +31,7 @@ XSCHEM   := HOME=$(TOOLHOME) PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BLOCKS   := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all python netlist schematics check-schematics sim blocks records settle-seeds crossings pytest signoff test clean
+.PHONY: all python netlist schematics check-schematics sim blocks records settle-seeds crossings recovery plots datasheet pytest signoff test clean
 
 all: netlist
 
@@ -108,7 +108,7 @@ SEEDS     := 1 2 3 4 5
 CROSSINGS := ss_cold ff_hot_lv ss_cold_pbc ff_hot_pwc
 SHORTEST  := ccii_dc servo_window overload
 
-records: settle-seeds crossings
+records: settle-seeds crossings recovery
 
 # settle10 and settle1 at tt on fixed mismatch seeds, one run folder each,
 # eight at a time, printed in order after
@@ -124,6 +124,26 @@ crossings: netlist layout
 	status=0; for block in $(SHORTEST); do \
 	  CORNERS="$(CROSSINGS)" OUT=$(CURDIR)/build/records/crossings tools/block.sh benches/blocks/$$block.sp || status=1; \
 	done; exit $$status
+
+# servo recovery at power-up and after range changes on the offset run's
+# worst sample, at the slowest corners, which sizes READY's count
+recovery: netlist layout python
+	OUT=$(CURDIR)/build/records tools/block.sh benches/records/recovery.sp
+
+# ===========================================================================
+# Datasheet
+# ===========================================================================
+
+# curves at the five corners, drawn into doc/
+plots: netlist layout python
+	OUT=$(CURDIR)/build/records tools/block.sh benches/records/response.sp
+	$(PYTHON) tools/plots.py build/records/response doc
+
+# characteristics table of README.md and doc/datasheet.md from the last
+# whole sign-off run of the filter
+RUN ?= the last signoff run of signoff/aafilter.toml
+datasheet: python
+	$(PYTHON) tools/datasheet.py $(CONFIG) build/signoff/aafilter/spec/values.csv "$(RUN)" README.md doc/datasheet.md
 
 # ===========================================================================
 # Tests and sign-off

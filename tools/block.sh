@@ -5,7 +5,8 @@
 # Usage: tools/block.sh benches/blocks/NAME.sp
 # A deck that names its corners on a line '* corners: tt ss_cold' includes
 # corner.spice, written for each corner by tools/corner.py. A line
-# '* mismatch' selects the kit's mismatch models, and '* extracted' the
+# '* mismatch' selects the kit's mismatch models, '* seed: N' the sign-off's
+# mismatch sample N, and '* extracted' the
 # extracted netlist of the drawn ccii. Other decks hold their own
 # .lib lines and run once. CORNERS in the environment replaces the deck's
 # own list, for the crossing runs, and OUT the folder under which the runs
@@ -20,6 +21,8 @@ corners=$(sed -n 's/^\* corners: *//p' "$deck" | head -n 1)
 flags=""
 grep -q '^\* mismatch' "$deck" && flags="--mismatch"
 grep -q '^\* extracted' "$deck" && flags="$flags --use ccii=$root/build/pex/ccii.spice"
+seed=$(sed -n 's/^\* seed: *//p' "$deck" | head -n 1)
+[ -n "$seed" ] && flags="$flags --seed $seed"
 out=${OUT:-$root/build/blocks}
 status=0
 

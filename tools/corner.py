@@ -38,15 +38,15 @@ def header(name, mismatch=False, vdd=None, use=(), seed=None):
     process, temp, supply, logic, passive = CORNERS[name]
     if vdd is not None:
         supply = vdd
-    hv = f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
-    res = "res_typ" if passive == "typ" else f"res_{passive}"
-    cap = "cap_typ" if passive == "typ" else f"cap_{passive}"
+    # With mismatch every device kind takes its mismatch model, as in the
+    # sign-off's samples, so that seed N here draws sample N of its runs.
+    tail = "_mismatch" if mismatch else ""
     lines = [
         f"* corner {name}{' with mismatch' if mismatch else ''}",
-        f".lib {MODELS}/cornerMOShv.lib {hv}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
-        f".lib {MODELS}/cornerRES.lib {res}",
-        f".lib {MODELS}/cornerCAP.lib {cap}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}{tail}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}{tail}",
+        f".lib {MODELS}/cornerRES.lib res_{passive}{tail}",
+        f".lib {MODELS}/cornerCAP.lib cap_{passive}{tail}",
         f".temp {temp}",
         f".param vdd={supply} vddl={logic}",
     ]
