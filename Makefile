@@ -72,6 +72,37 @@ blocks: netlist layout
 include layout/layout.mk
 
 # ===========================================================================
+# Range logic
+# ===========================================================================
+
+COSIM_CYCLES := 50
+
+.PHONY: logic flow cosim
+
+# self-checking bench and reset test in Icarus
+logic:
+	benches/logic/run.sh
+
+# stock OpenROAD flow to a routed layout, with its slack and violations
+flow:
+	flow/run.sh
+
+# d_cosim images of the RTL: range_ctrl.vvp with the default count, and
+# range_ctrl_N.vvp with SETTLE_CYCLES = N for any N
+cosim: build/cosim/range_ctrl.vvp build/cosim/range_ctrl_$(COSIM_CYCLES).vvp
+
+build/cosim/range_ctrl.vvp: rtl/range_ctrl.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ $<
+
+build/cosim/range_ctrl_%.vvp: rtl/range_ctrl.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -P range_ctrl.SETTLE_CYCLES=$* -o $@ $<
+
+# decks that load the RTL through d_cosim
+blocks sim signoff: cosim
+
+# ===========================================================================
 # Records, too long for CI
 # ===========================================================================
 

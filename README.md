@@ -94,7 +94,58 @@ The files of the project are listed below.
 | signoff/pending | Rows not met yet, and parts not built yet |
 | doc/design_review.rst | Review findings with the runs that cover them |
 | doc/notes/*.md | Design failures met on the way, with cause and fix |
+| rtl/range_ctrl.sv | Range synchroniser and settle timer, hand-written SystemVerilog |
+| benches/logic/ | Icarus bench with its checker and filter model, reset test, and their runner |
+| flow/ | Settings, constraints and report of the stock OpenROAD flow, and its runner |
+| benches/blocks/range_ctrl_cosim.sp | range_ctrl in d_cosim with Icarus, driving RANGE and READY |
 
 The following departures from the plan are deliberate. The two resistor banks are separate cells (rbank_in and rbank_r2), because an xschem schematic netlisted as a subcircuit carries no parameters. Each bank bypasses its extra section with one gate in the 10 MHz range instead of tapping each range. The resistors sit below the plan's values because the conveyors close at 29 MHz to 43 MHz instead of 60 MHz (doc/notes/aafilter.md, section 3). The bias block takes RNG_HB alone, and a 324 kOhm resistor gives X2 a DC path, because both let ngspice find the whole filter's operating point (doc/notes/aafilter.md, section 1). The benches add 100 GOhm from every node to ground for the same reason.
 
-Not built yet: range_ctrl with READY and BIAS_OK, the Python model and its cutoff comparison, the datasheet, the model and logic faults, and the filter's rows on the extracted ccii.
+Not built yet: BIAS_OK in the bias block, range_ctrl in the function bench, the Python model and its cutoff comparison, the datasheet, the model fault, and the filter's rows on the extracted ccii.
+
+## 6 Range logic
+
+range_ctrl (rtl/range_ctrl.sv) drives the filter's RANGE pin from the VDDL domain and is built from the kit's sg13g2 standard cells. It synchronises RANGE_SEL to CLK with two flip-flops and applies it as RANGE one clock later. READY is cleared asynchronously as soon as the synchronised select differs from RANGE, so it is low a clock before RANGE moves (doc/notes/range_ctrl.md, section 1). It rises SETTLE_CYCLES clocks after the last change of RANGE or the release of reset. RST_N or BIAS_OK low resets the block at once, with RANGE at 0 (the 1 MHz range, in which the level shifter comes up) and READY low, and two flip-flops synchronise the release.
+
+The ports are listed below.
+
+| Port      | Direction | Description                                                        |
+|-----------|-----------|--------------------------------------------------------------------|
+| CLK       | input     | Clock, 50 MHz at most                                              |
+| RST_N     | input     | Reset, active low, asserted asynchronously                         |
+| RANGE_SEL | input     | Requested range, asynchronous, 1 selects 10 MHz                    |
+| BIAS_OK   | input     | High while the bias is up, asynchronous, low holds reset           |
+| RANGE     | output    | Applied range, to the filter's RANGE pin                           |
+| READY     | output    | High once the output has settled after the last change or reset    |
+
+The fastest CLK is 50 MHz, and the flow's clock period follows it (flow/constraint.sdc). The default SETTLE_CYCLES of 250,000 is 5 ms at that clock, which covers the servo's 3 ms to 1 mV from 99 mV at the slowest corner (the architecture, section 7). The count is still to be sized from the offset run's worst sample, and the counter width follows the parameter (18 bits by default).
+
+`make logic` runs benches/logic/run.sh, the `logic` bench of the sign-off. Its self-checking bench runs two copies of the RTL in Icarus. One keeps the default count through twelve directed sequences: power-up with BIAS_OK late, range changes, a change back at half a count, select glitches between and across clock edges, RST_N and BIAS_OK drops in the middle of a count and shorter than a clock, a burst of changes, and reset with 10 MHz selected. The other has SETTLE_CYCLES = 50 and runs 4,000 random steps from a fixed seed, with the model's time constants scaled by the same ratio. A model of the filter's output error jumps by 2.2 V and 99 mV at each RANGE edge, sits at 3.6 V while BIAS_OK is low, and decays with 434 ns and 653 us. At every falling edge of CLK the bench checks that READY is low while the synchronised select differs from RANGE, that READY is high only a full count after the last change or reset and with the model within 1 mV, that RANGE moves only on a clock edge to the select sampled two edges earlier or to 0 under reset, and that no output is unknown. It prints `failures = N`, every failure counted. The reset test starts eight cases from an all-unknown state, with reset applied by RST_N, BIAS_OK or both, the clock stopped low, stopped high, unknown or running, and then releases them. It prints `unknown_outputs = N`, each output of each case that was ever unknown counted once.
+
+`make flow` runs flow/run.sh, the `flow` bench, which takes the RTL through the stock OpenROAD-flow-scripts on ihp-sg13g2 in build/flow. The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, early and late, and the report times the routed block at both with the flow's extraction. It prints `slack_ns`, the worst setup, hold, recovery or removal slack at either corner, and `violations`, the routing DRC and antenna violations of the final database. The planted fault tests/faults/ready_late_clear.patch clears READY by reset alone, so READY falls a clock late.
+
+The figures below come from `signoff sim signoff/aafilter.toml logic flow --corner tt` on the RTL and its routed layout of this revision.
+
+| Figure                | Value      | Notes                                                                           |
+|-----------------------|------------|---------------------------------------------------------------------------------|
+| logic.failures        | 0          | 24 s in Icarus                                                                  |
+| logic.unknown_outputs | 0          | 8 reset cases                                                                   |
+| flow.slack_ns         | 0.102 ns   | Hold at the fast corner, with setup at 14.9 ns at the slow corner               |
+| flow.violations       | 0          | 0 routing DRC and 0 antenna violations                                          |
+| Routed block          |            | 24 flip-flops and 98 other cells, 2,214 um2 of cells in a 100 um by 100 um core |
+| Flow run time         | 1 min 41 s | flow/run.sh alone, NUM_CORES = 2                                                |
+
+`signoff sim signoff/aafilter.toml logic --corner tt` on a copy with the fault applied gave failures = 1385. The routed netlist has not been simulated, because Icarus cannot read the kit's cell models (doc/notes/range_ctrl.md, section 4).
+
+For ngspice, `make cosim` builds build/cosim/range_ctrl.vvp with the default count and build/cosim/range_ctrl_50.vvp, and `make build/cosim/range_ctrl_N.vvp` builds any other count N, because Icarus fixes the parameter when it compiles. A deck loads it with `.model NAME d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/range_ctrl_N.vvp"] delay=0.18n`, with the inputs in the module's order (CLK, RST_N, RANGE_SEL, BIAS_OK) and the outputs RANGE and READY. The block run benches/blocks/range_ctrl_cosim.sp shows the bridges, whose edges and delays come from the kit's typical Liberty. Its figures at VDDL = 1.2 V, with the 50-cycle count, are listed below.
+
+| Figure          | Value    | Meaning                                                   |
+|-----------------|----------|-----------------------------------------------------------|
+| clk_to_range_ns | 0.295 ns | CLK to RANGE at VDDL/2, through the 1 kOhm source         |
+| range_delay_ns  | 45.3 ns  | RANGE_SEL to RANGE, two to three clocks                   |
+| ready_lead_ns   | 20.0 ns  | READY falls one clock before RANGE moves                  |
+| ready_after_us  | 1.000 us | RANGE edge to READY, the full count                       |
+| back_after_us   | 1.000 us | Change back at half a count to READY, the count restarted |
+| powerup_us      | 1.025 us | BIAS_OK rising to READY, with the release synchroniser    |
+| bias_after_us   | 1.085 us | BIAS_OK back after a 0.2 us drop to READY                 |
+| range_rise_ns   | 0.102 ns | RANGE from 20 % to 80 %                                   |
