@@ -57,17 +57,23 @@ module range_ctrl #(
     else if (changing) elapsed <= '0;
     else if (!done)    elapsed <= elapsed + 1'b1;
 
-  // READY is cleared asynchronously while the synchronised select differs
-  // from RANGE, a clock before RANGE moves. A gate after the flip-flop would
-  // race RANGE at the edge that applies the change and could glitch high.
-  // D holds changing as well, so a clear released close to that edge still
-  // samples 0.
-  logic ready_clear_n;
+  // The settled flag is cleared asynchronously while the synchronised select
+  // differs from RANGE, a clock before RANGE moves. A gate after the
+  // flip-flop would race RANGE at the edge that applies the change and could
+  // glitch high. D holds changing as well, so a clear released close to that
+  // edge still samples 0.
+  logic settled;
+  logic settled_clear_n;
 
-  assign ready_clear_n = reset_n & !changing;
+  assign settled_clear_n = reset_n & !changing;
 
-  always_ff @(posedge CLK or negedge ready_clear_n)
-    if (!ready_clear_n) READY <= 1'b0;
-    else                READY <= done & !changing;
+  always_ff @(posedge CLK or negedge settled_clear_n)
+    if (!settled_clear_n) settled <= 1'b0;
+    else                  settled <= done & !changing;
+
+  // READY falls as soon as RANGE_SEL differs from RANGE, without waiting two
+  // clocks for the synchroniser. It can only fall early: by the time RANGE
+  // moves to the new select, settled is already low.
+  assign READY = settled & (RANGE_SEL == RANGE);
 
 endmodule

@@ -81,6 +81,7 @@ module range_check #(
   longint range_cycle  = 0;
   longint select_cycle = 0;
   logic   async_change = 1'b0;
+  realtime select_time = -1.0;
 
   assign pin_reset = !(RST_N === 1'b1 && BIAS_OK === 1'b1);
 
@@ -101,6 +102,8 @@ module range_check #(
 
   always @*
     if (RST_N === 1'b0 || BIAS_OK === 1'b0) seen_reset = 1'b1;
+
+  always @(RANGE_SEL) select_time = $realtime;
 
   // ==========================================================================
   // Checks on events
@@ -123,11 +126,20 @@ module range_check #(
     end
   end
 
-  // READY rises only on an edge, a full count after the last change or reset
+  // READY falls at once while RANGE_SEL differs from RANGE, whatever the
+  // synchroniser holds, and is checked a picosecond after each change
+  always @(RANGE_SEL or RANGE or READY)
+    if (seen_reset) begin
+      #0.001;
+      if (RANGE_SEL !== RANGE && READY === 1'b1) fail("READY high while RANGE_SEL differs from RANGE");
+    end
+
+  // READY rises only on an edge, or as RANGE_SEL returns to RANGE, and a
+  // full count after the last change or reset
   always @(posedge READY)
     if (seen_reset) begin
       ready_rises++;
-      if ($realtime != last_edge) fail("READY rose between clock edges");
+      if ($realtime != last_edge && $realtime != select_time) fail("READY rose between clock edges");
       if (cycle - range_cycle < SETTLE_CYCLES)
         fail($sformatf("READY rose %0d cycles after a RANGE change", cycle - range_cycle));
       if (cycle - reset_cycle < SETTLE_CYCLES)
@@ -164,7 +176,7 @@ module range_check #(
       end
 
       // a few edges of synchroniser and reset latency on top of the count
-      if (READY !== 1'b1 && cycle - reset_cycle >= SETTLE_CYCLES + 6 &&
+      if (READY !== 1'b1 && RANGE_SEL === RANGE && cycle - reset_cycle >= SETTLE_CYCLES + 6 &&
           cycle - range_cycle >= SETTLE_CYCLES + 6 && cycle - select_cycle >= SETTLE_CYCLES + 6)
         fail("READY still low a full count after the last event");
     end

@@ -54,17 +54,22 @@ module range_ctrl_tb;
     longint waited;
     full_waits++;
     waited = 0;
+    // READY also moves with RANGE_SEL between edges, so each look waits a
+    // nanosecond for the edge's or the input's effect
+    #1;
     while (full_ready !== 1'b0 && waited < 4) begin
       @(posedge clk);
+      #1;
       waited++;
     end
     if (full_ready !== 1'b0) fail({label, ": READY did not fall"});
     waited = 0;
     while (full_ready !== 1'b1 && waited < limit) begin
       @(posedge clk);
+      #1;
       waited++;
     end
-    #7.5;
+    #6.5;
     if (full_ready !== 1'b1) fail({label, ": READY did not rise"});
     else $display("full %s: READY after %0d cycles", label, waited);
   endtask

@@ -107,7 +107,7 @@ Not built yet: BIAS_OK in the bias block, range_ctrl in the function bench, the 
 
 ## 6 Range logic
 
-range_ctrl (rtl/range_ctrl.sv) drives the filter's RANGE pin from the VDDL domain and is built from the kit's sg13g2 standard cells. It synchronises RANGE_SEL to CLK with two flip-flops and applies it as RANGE one clock later. READY is cleared asynchronously as soon as the synchronised select differs from RANGE, so it is low a clock before RANGE moves (doc/notes/range_ctrl.md, section 1). It rises SETTLE_CYCLES clocks after the last change of RANGE or the release of reset. RST_N or BIAS_OK low resets the block at once, with RANGE at 0 (the 1 MHz range, in which the level shifter comes up) and READY low, and two flip-flops synchronise the release.
+range_ctrl (rtl/range_ctrl.sv) drives the filter's RANGE pin from the VDDL domain and is built from the kit's sg13g2 standard cells. It synchronises RANGE_SEL to CLK with two flip-flops and applies it as RANGE one clock later. READY falls at once while RANGE_SEL differs from RANGE, through a gate on the asynchronous pin, and the settled flag behind it is cleared a clock before RANGE moves (doc/notes/range_ctrl.md, section 1). It rises SETTLE_CYCLES clocks after the last change of RANGE or the release of reset. RST_N or BIAS_OK low resets the block at once, with RANGE at 0 (the 1 MHz range, in which the level shifter comes up) and READY low, and two flip-flops synchronise the release.
 
 The ports are listed below.
 
@@ -122,9 +122,9 @@ The ports are listed below.
 
 The fastest CLK is 50 MHz, and the flow's clock period follows it (flow/constraint.sdc). The default SETTLE_CYCLES of 250,000 is 5 ms at that clock, which covers the servo's 3 ms to 1 mV from 99 mV at the slowest corner (the architecture, section 7). The count is still to be sized from the offset run's worst sample, and the counter width follows the parameter (18 bits by default).
 
-`make logic` runs benches/logic/run.sh, the `logic` bench of the sign-off. Its self-checking bench runs two copies of the RTL in Icarus. One keeps the default count through twelve directed sequences: power-up with BIAS_OK late, range changes, a change back at half a count, select glitches between and across clock edges, RST_N and BIAS_OK drops in the middle of a count and shorter than a clock, a burst of changes, and reset with 10 MHz selected. The other has SETTLE_CYCLES = 50 and runs 4,000 random steps from a fixed seed, with the model's time constants scaled by the same ratio. A model of the filter's output error jumps by 2.2 V and 99 mV at each RANGE edge, sits at 3.6 V while BIAS_OK is low, and decays with 434 ns and 653 us. At every falling edge of CLK the bench checks that READY is low while the synchronised select differs from RANGE, that READY is high only a full count after the last change or reset and with the model within 1 mV, that RANGE moves only on a clock edge to the select sampled two edges earlier or to 0 under reset, and that no output is unknown. It prints `failures = N`, every failure counted. The reset test starts eight cases from an all-unknown state, with reset applied by RST_N, BIAS_OK or both, the clock stopped low, stopped high, unknown or running, and then releases them. It prints `unknown_outputs = N`, each output of each case that was ever unknown counted once.
+`make logic` runs benches/logic/run.sh, the `logic` bench of the sign-off. Its self-checking bench runs two copies of the RTL in Icarus. One keeps the default count through twelve directed sequences: power-up with BIAS_OK late, range changes, a change back at half a count, select glitches between and across clock edges, RST_N and BIAS_OK drops in the middle of a count and shorter than a clock, a burst of changes, and reset with 10 MHz selected. The other has SETTLE_CYCLES = 50 and runs 4,000 random steps from a fixed seed, with the model's time constants scaled by the same ratio. A model of the filter's output error jumps by 2.2 V and 99 mV at each RANGE edge, sits at 3.6 V while BIAS_OK is low, and decays with 434 ns and 653 us. A picosecond after every change of RANGE_SEL, RANGE or READY the bench checks that READY is low while RANGE_SEL differs from RANGE. At every falling edge of CLK it checks that READY is low while the synchronised select differs from RANGE, that READY is high only a full count after the last change or reset and with the model within 1 mV, that RANGE moves only on a clock edge to the select sampled two edges earlier or to 0 under reset, and that no output is unknown. It prints `failures = N`, every failure counted. The reset test starts eight cases from an all-unknown state, with reset applied by RST_N, BIAS_OK or both, the clock stopped low, stopped high, unknown or running, and then releases them. It prints `unknown_outputs = N`, each output of each case that was ever unknown counted once.
 
-`make flow` runs flow/run.sh, the `flow` bench, which takes the RTL through the stock OpenROAD-flow-scripts on ihp-sg13g2 in build/flow. The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, early and late, and the report times the routed block at both with the flow's extraction. It prints `slack_ns`, the worst setup, hold, recovery or removal slack at either corner, and `violations`, the routing DRC and antenna violations of the final database. The planted fault tests/faults/ready_late_clear.patch clears READY by reset alone, so READY falls a clock late.
+`make flow` runs flow/run.sh, the `flow` bench, which takes the RTL through the stock OpenROAD-flow-scripts on ihp-sg13g2 in build/flow. The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, early and late, and the report times the routed block at both with the flow's extraction. It prints `slack_ns`, the worst setup, hold, recovery or removal slack at either corner, and `violations`, the routing DRC and antenna violations of the final database. The planted fault tests/faults/ready_ungated.patch drives READY from the settled flag alone, so READY stays high for two clocks after RANGE_SEL moves.
 
 The figures below come from `signoff sim signoff/aafilter.toml logic flow --corner tt` on the RTL and its routed layout of this revision.
 
@@ -137,7 +137,7 @@ The figures below come from `signoff sim signoff/aafilter.toml logic flow --corn
 | Routed block          |            | 24 flip-flops and 98 other cells, 2,214 um2 of cells in a 100 um by 100 um core |
 | Flow run time         | 1 min 41 s | flow/run.sh alone, NUM_CORES = 2                                                |
 
-`signoff sim signoff/aafilter.toml logic --corner tt` on a copy with the fault applied gave failures = 1385. The routed netlist has not been simulated, because Icarus cannot read the kit's cell models (doc/notes/range_ctrl.md, section 4).
+benches/logic/run.sh on a copy with the fault applied gave failures = 1619. The routed netlist has not been simulated, because Icarus cannot read the kit's cell models (doc/notes/range_ctrl.md, section 4).
 
 For ngspice, `make cosim` builds build/cosim/range_ctrl.vvp with the default count and build/cosim/range_ctrl_50.vvp, and `make build/cosim/range_ctrl_N.vvp` builds any other count N, because Icarus fixes the parameter when it compiles. A deck loads it with `.model NAME d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/range_ctrl_N.vvp"] delay=0.18n`, with the inputs in the module's order (CLK, RST_N, RANGE_SEL, BIAS_OK) and the outputs RANGE and READY. The block run benches/blocks/range_ctrl_cosim.sp shows the bridges, whose edges and delays come from the kit's typical Liberty. Its figures at VDDL = 1.2 V, with the 50-cycle count, are listed below.
 

@@ -4,7 +4,11 @@ The figures in these notes come from Icarus runs of the RTL and from the stock O
 
 ## 1 READY ahead of RANGE
 
-READY must be low while the synchronised select differs from the applied RANGE, which is one clock before RANGE moves. A gate after the READY flip-flop (READY = ready & (select_sync == RANGE)) meets that in RTL, but at the edge that applies the change its compare input rises while the flip-flop falls, so READY can glitch high on every range change. The flip-flop is therefore cleared asynchronously while the two differ, and its D input holds the same condition. The clear path is timed as recovery and removal in the flow, and its recovery slack is 18.25 ns at the slow corner.
+READY must fall at once while RANGE_SEL differs from the applied RANGE. Waiting for the synchroniser leaves READY high for two or three clocks after RANGE_SEL moves, which the consumer can read as a settled output of the old range. READY is therefore the settled flag gated by RANGE_SEL == RANGE, a combinational path from the asynchronous pin that can only pull READY low.
+
+The settled flag itself must be low while the synchronised select differs from the applied RANGE, which is one clock before RANGE moves, so that READY cannot rise when RANGE reaches the new select. A gate after the flag's flip-flop (settled & (select_sync == RANGE)) meets that in RTL, but at the edge that applies the change its compare input rises while the flip-flop falls, so the output can glitch high on every range change. The flip-flop is therefore cleared asynchronously while the two differ, and its D input holds the same condition. The clear path is timed as recovery and removal in the flow, and its recovery slack is 18.25 ns at the slow corner.
+
+The first version drove READY from the settled flag alone. The bench's tasks then sampled READY at clock edges only, and with the gate on RANGE_SEL one task read READY in the same time step as a select change, before the gate's output had moved. Each task now looks 1 ns after the edge or input change.
 
 ## 2 Unknown outputs before the first reset
 
