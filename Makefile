@@ -116,9 +116,18 @@ logic:
 flow:
 	flow/run.sh
 
-# d_cosim images of the RTL: range_ctrl.vvp with the default count, and
-# range_ctrl_N.vvp with SETTLE_CYCLES = N for any N
-cosim: build/cosim/range_ctrl.vvp build/cosim/range_ctrl_$(COSIM_CYCLES).vvp
+# d_cosim images of the RTL: range_ctrl.vvp with the default count,
+# range_ctrl_N.vvp with SETTLE_CYCLES = N for any N, and range_ctrl_bench.vvp
+# for the function bench, whose 1 kHz clock is 1/50000 of the fastest CLK
+SETTLE_CYCLES := $(shell sed -n 's/^ *parameter int SETTLE_CYCLES = \([0-9][0-9]*\)$$/\1/p' rtl/range_ctrl.sv)
+BENCH_CYCLES  := $(shell expr $(SETTLE_CYCLES) / 50000)
+
+cosim: build/cosim/range_ctrl.vvp build/cosim/range_ctrl_$(COSIM_CYCLES).vvp build/cosim/range_ctrl_bench.vvp
+
+build/cosim/range_ctrl_bench.vvp: rtl/range_ctrl.sv Makefile
+	mkdir -p build/cosim
+	test "$(BENCH_CYCLES)" -gt 1 && test "$$(expr $(BENCH_CYCLES) \* 50000)" = "$(SETTLE_CYCLES)"
+	iverilog -g2012 -P range_ctrl.SETTLE_CYCLES=$(BENCH_CYCLES) -o $@ $<
 
 build/cosim/range_ctrl.vvp: rtl/range_ctrl.sv
 	mkdir -p build/cosim
@@ -146,7 +155,7 @@ records: settle-seeds crossings recovery
 settle-seeds: netlist layout
 	mkdir -p build/records; rm -f build/records/failed
 	for seed in $(SEEDS); do for bench in settle10 settle1; do echo "$$bench $$seed"; done; done | \
-	  xargs -P 8 -L 1 sh -c 'tools/settle_seed.sh $$0 $$1 > build/records/$$0_seed$$1.out 2>&1 || echo "$$0 seed $$1" >> build/records/failed'; \
+	  xargs -P 8 -L 1 sh -c 'tools/seed_run.sh $$0 $$1 tt > build/records/$$0_seed$$1.out 2>&1 || echo "$$0 seed $$1" >> build/records/failed'; \
 	for seed in $(SEEDS); do for bench in settle10 settle1; do cat build/records/$${bench}_seed$$seed.out; done; done; \
 	if [ -s build/records/failed ]; then echo "failed settle runs:"; cat build/records/failed; exit 1; fi
 

@@ -4,8 +4,9 @@
 // ---------------------------------------------------------------------------
 
 module range_ctrl #(
-    // 5 ms at the fastest CLK of 50 MHz, at least 2
-    parameter int SETTLE_CYCLES = 250000
+    // 36 ms at the fastest CLK of 50 MHz: the slowest measured recovery,
+    // 28.6 ms to 1 mV, with a quarter more; at least 2
+    parameter int SETTLE_CYCLES = 1800000
 ) (
     input  logic CLK,
     input  logic RST_N,

@@ -4,7 +4,7 @@
 // ---------------------------------------------------------------------------
 
 module range_check #(
-    parameter int  SETTLE_CYCLES = 250000,
+    parameter int  SETTLE_CYCLES = 2,
     // model time constants are multiplied by this, for short counts
     parameter real TIME_SCALE    = 1.0,
     parameter      NAME          = "dut"
@@ -20,16 +20,18 @@ module range_check #(
   // ==========================================================================
   // Filter model
   // ==========================================================================
-  // OUT error against its settled value, in volts, at the slowest corner
-  // (the architecture, sections 3 and 7). A range change can rejoin a unit
-  // that holds the whole window, and the servo starts 99 mV from its final
-  // correction after a range change and at power-up. The section settles a
-  // 1 V step to 1 mV in 3 us, the servo 99 mV to 1 mV in about 3 ms.
+  // OUT error against its settled value, in volts. A range change can
+  // rejoin a unit that holds the whole window, and the servo starts 99 mV
+  // from its final correction after a range change and at power-up. The
+  // section settles a 1 V step to 1 mV in 3 us. The servo's time constant
+  // is that of the slowest measured recovery, 28.6 ms to 1 mV after a change
+  // to the 10 MHz range on the offset run's worst sample at ss_cold
+  // (benches/records/recovery.sp), 99 mV to 1 mV being 4.6 time constants.
   localparam real RANGE_STEP   = 2.2;
   localparam real UNPOWERED    = 3.6;
   localparam real SERVO_START  = 0.099;
   localparam real TAU_SECTION  = 434.0 * TIME_SCALE;
-  localparam real TAU_SERVO    = 653.0e3 * TIME_SCALE;
+  localparam real TAU_SERVO    = 6.2e6 * TIME_SCALE;
   localparam real TOLERANCE    = 1.0e-3;
 
   logic    powered = 1'b0;

@@ -5,7 +5,8 @@
 
 module range_ctrl_tb;
 
-  localparam int  FULL_CYCLES  = 250000;
+  // run.sh sets FULL_CYCLES to range_ctrl's default, which the full copy keeps
+  parameter  int  FULL_CYCLES  = 0;
   localparam int  SHORT_CYCLES = 50;
   localparam real PERIOD       = 20.0;
   localparam int  RANDOM_STEPS = 4000;
@@ -27,13 +28,19 @@ module range_ctrl_tb;
   // ==========================================================================
   // Full count: directed sequences
   // ==========================================================================
+  initial
+    if (FULL_CYCLES < 2 || full.SETTLE_CYCLES != FULL_CYCLES) begin
+      $display("FULL_CYCLES %0d is not range_ctrl's default %0d", FULL_CYCLES, full.SETTLE_CYCLES);
+      $fatal(1);
+    end
+
   logic full_rst_n = 1'bx;
   logic full_sel   = 1'bx;
   logic full_bias  = 1'bx;
   logic full_range;
   logic full_ready;
 
-  range_ctrl #(.SETTLE_CYCLES(FULL_CYCLES)) full (
+  range_ctrl full (
       .CLK(clk), .RST_N(full_rst_n), .RANGE_SEL(full_sel), .BIAS_OK(full_bias),
       .RANGE(full_range), .READY(full_ready));
 

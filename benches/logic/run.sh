@@ -19,7 +19,13 @@ compile() {
   fi
 }
 
-compile range_ctrl_tb "$out/bench.vvp" \
+# the full copy runs range_ctrl's own default count
+cycles=$(sed -n 's/^ *parameter int SETTLE_CYCLES = \([0-9][0-9]*\)$/\1/p' rtl/range_ctrl.sv)
+if [ -z "$cycles" ]; then
+  echo "run.sh: no SETTLE_CYCLES default in rtl/range_ctrl.sv" >&2
+  exit 1
+fi
+compile range_ctrl_tb "$out/bench.vvp" -P range_ctrl_tb.FULL_CYCLES="$cycles" \
   rtl/range_ctrl.sv benches/logic/range_check.sv benches/logic/range_ctrl_tb.sv
 compile range_reset_tb "$out/reset.vvp" \
   rtl/range_ctrl.sv benches/logic/range_reset_tb.sv

@@ -54,7 +54,7 @@ Two further attempts found the cause and removed most of it:
 5. The 10 GOhm node shunts of the sign-off options leak about 165 pA from the servo's integrator, which its input stage balances with a few millivolts across Rin, and that equilibrium moves with the level. With 1 TOhm shunts the same settle1 run met 3 us on every step (1.92 us to 2.18 us, 0.26 mV to 0.44 mV late) and settle10 gave 221 ns to 287 ns. The 1 TOhm shunts could not be kept, because 10 of the 30 mismatch samples of the offset run then fell back to the transient operating point at tt, so the sign-off keeps 10 GOhm and the step to VDD - 0.3 V still misses there. A servo whose integrator is driven harder than 0.15 uS in the 1 MHz range would not see this leak.
 6. Attempt 5 showed the cause, and the two deck changes of section 2 removed the reason for the 10 GOhm shunts. 1 TOhm shunts cost other benches their operating points (section 2). With 100 GOhm, a tenth of the leak, settle1 met 3 us at all five corners: 1.59 us at ff_cold to 2.65 us at ss_cold, with 0.16 mV to 0.52 mV late (the run of section 2).
 
-The record `make settle-seeds` runs settle10 and settle1 at tt on mismatch seeds 1 to 5 (the kit's MOS mismatch, tools/settle_seed.sh, 100 GOhm shunts, extracted ccii). Its last run gave the following times, for the steps 1.3 V to 0.3 V, 0.3 V to 1.3 V, VDD - 1.3 V to VDD - 0.3 V and back, with the largest error in the second half of each window.
+The record `make settle-seeds` runs settle10 and settle1 at tt on mismatch seeds 1 to 5 (100 GOhm shunts, extracted ccii). The run below took the kit's mismatch models for the hv MOS devices alone, through an earlier script. tools/seed_run.sh now takes them for every device kind, as the sign-off's samples do, so that seed N is sample N of the offset run, and its seeds therefore draw other devices than those below, which have not been run again. That run gave the following times, for the steps 1.3 V to 0.3 V, 0.3 V to 1.3 V, VDD - 1.3 V to VDD - 0.3 V and back, with the largest error in the second half of each window.
 
 | Seed | settle10, ns | settle1, us | settle1 late error, mV |
 |---|---|---|---|
