@@ -8,6 +8,7 @@ servo recovery at power-up and after range changes, worst offset sample
 * extracted
 .include corner.spice
 
+* Each case runs 40 ms and prints 1e6 us where OUT never stays within 1 mV.
 * case 1: power-up in the 1 MHz range with the integrator uncharged, so vc
 *         starts on vref (VDD/2), which its capacitors hold during the ramp
 * case 2: change from the settled 10 MHz range to the 1 MHz range
@@ -90,7 +91,7 @@ foreach number 1 2 3
   end
   alterparam vcstart = $begin
   reset
-  tran 50n 8m 0 1u
+  tran 50n 40m 0 2u
   let count = length(time)
   let index = vector(count)
   let error = abs(v(out) - $settled)

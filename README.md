@@ -120,9 +120,9 @@ The ports are listed below.
 | RANGE     | output    | Applied range, to the filter's RANGE pin                           |
 | READY     | output    | High once the output has settled after the last change or reset    |
 
-The fastest CLK is 50 MHz, and the flow's clock period follows it (flow/constraint.sdc). The default SETTLE_CYCLES of 250,000 is 5 ms at that clock, which covers the servo's 3 ms to 1 mV from 99 mV at the slowest corner (the architecture, section 7). The count is still to be sized from the offset run's worst sample, and the counter width follows the parameter (18 bits by default).
+The fastest CLK is 50 MHz, and the flow's clock period follows it (flow/constraint.sdc). The default SETTLE_CYCLES of 1,800,000 is 36 ms at that clock. It covers the slowest recovery measured on the offset run's worst sample, 28.6 ms after a change to the 10 MHz range at ss_cold, with a quarter more (doc/notes/range_ctrl.md, section 5), and the counter width follows it (21 bits).
 
-`make logic` runs benches/logic/run.sh, the `logic` bench of the sign-off. Its self-checking bench runs two copies of the RTL in Icarus. One keeps the default count through twelve directed sequences: power-up with BIAS_OK late, range changes, a change back at half a count, select glitches between and across clock edges, RST_N and BIAS_OK drops in the middle of a count and shorter than a clock, a burst of changes, and reset with 10 MHz selected. The other has SETTLE_CYCLES = 50 and runs 4,000 random steps from a fixed seed, with the model's time constants scaled by the same ratio. A model of the filter's output error jumps by 2.2 V and 99 mV at each RANGE edge, sits at 3.6 V while BIAS_OK is low, and decays with 434 ns and 653 us. A picosecond after every change of RANGE_SEL, RANGE or READY the bench checks that READY is low while RANGE_SEL differs from RANGE. At every falling edge of CLK it checks that READY is low while the synchronised select differs from RANGE, that READY is high only a full count after the last change or reset and with the model within 1 mV, that RANGE moves only on a clock edge to the select sampled two edges earlier or to 0 under reset, and that no output is unknown. It prints `failures = N`, every failure counted. The reset test starts eight cases from an all-unknown state, with reset applied by RST_N, BIAS_OK or both, the clock stopped low, stopped high, unknown or running, and then releases them. It prints `unknown_outputs = N`, each output of each case that was ever unknown counted once.
+`make logic` runs benches/logic/run.sh, the `logic` bench of the sign-off. Its self-checking bench runs two copies of the RTL in Icarus. One keeps the default count through twelve directed sequences: power-up with BIAS_OK late, range changes, a change back at half a count, select glitches between and across clock edges, RST_N and BIAS_OK drops in the middle of a count and shorter than a clock, a burst of changes, and reset with 10 MHz selected. The other has SETTLE_CYCLES = 50 and runs 4,000 random steps from a fixed seed, with the model's time constants scaled by the same ratio. A model of the filter's output error jumps by 2.2 V and 99 mV at each RANGE edge, sits at 3.6 V while BIAS_OK is low, and decays with 434 ns and 6.2 ms. A picosecond after every change of RANGE_SEL, RANGE or READY the bench checks that READY is low while RANGE_SEL differs from RANGE. At every falling edge of CLK it checks that READY is low while the synchronised select differs from RANGE, that READY is high only a full count after the last change or reset and with the model within 1 mV, that RANGE moves only on a clock edge to the select sampled two edges earlier or to 0 under reset, and that no output is unknown. It prints `failures = N`, every failure counted. The reset test starts eight cases from an all-unknown state, with reset applied by RST_N, BIAS_OK or both, the clock stopped low, stopped high, unknown or running, and then releases them. It prints `unknown_outputs = N`, each output of each case that was ever unknown counted once.
 
 `make flow` runs flow/run.sh, the `flow` bench, which takes the RTL through the stock OpenROAD-flow-scripts on ihp-sg13g2 in build/flow. The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, early and late, and the report times the routed block at both with the flow's extraction. It prints `slack_ns`, the worst setup, hold, recovery or removal slack at either corner, and `violations`, the routing DRC and antenna violations of the final database. The planted fault tests/faults/ready_ungated.patch drives READY from the settled flag alone, so READY stays high for two clocks after RANGE_SEL moves.
 
@@ -130,7 +130,7 @@ The figures below come from `signoff sim signoff/aafilter.toml logic flow --corn
 
 | Figure                | Value      | Notes                                                                           |
 |-----------------------|------------|---------------------------------------------------------------------------------|
-| logic.failures        | 0          | 24 s in Icarus                                                                  |
+| logic.failures        | 0          | 3 min 10 s in Icarus, most of it the full count                                 |
 | logic.unknown_outputs | 0          | 8 reset cases                                                                   |
 | flow.slack_ns         | 0.102 ns   | Hold at the fast corner, with setup at 14.9 ns at the slow corner               |
 | flow.violations       | 0          | 0 routing DRC and 0 antenna violations                                          |

@@ -21,3 +21,21 @@ The first flow run applied the 0.2 ns clock uncertainty to hold as well. With HO
 ## 4 Gate-level reset test not run
 
 Icarus 13 stops on the specify blocks of the kit's cell models (sg13g2_stdcell.v, "ifnone with an edge-sensitive path is not supported"), so the routed netlist has not been simulated. The reset test runs on the RTL only.
+
+## 5 Settle count
+
+The count is sized at the fastest CLK, 50 MHz, from the slowest recovery measured on the offset run's worst sample, sample 20, whose CCII2 Z error in the 1 MHz range lies beyond the servo's clamp. The record benches/records/recovery.sp (`make recovery`) runs the whole filter with the extracted ccii on that sample, at VDD - 0.3 V, where its Z error is largest, at ff_hot, where the servo's time constant is longest, and at ss_cold. Each case runs 40 ms and gives the time until OUT stays within 1 mV of the output that a DC sweep settles in the final state. The figures are listed below.
+
+| Case | ff_hot | ss_cold |
+|---|---|---|
+| Power-up in the 1 MHz range, integrator uncharged (vc on vref) | 2775 us | 2632 us |
+| Change from the settled 10 MHz range to the 1 MHz range | 1.8 us | 1591 us |
+| Change from the settled 1 MHz range to the 10 MHz range | 0.63 us | 28,567 us |
+
+The last case at ss_cold is the slowest. In the 1 MHz range sample 20 needs more correction than the clamp gives, so the integrator winds down to 0.154 V. After the change its output stays 8.2 mV off while vc climbs at about 46 mV/ms, and OUT is within 1 mV only once vc reaches its linear range near 1.42 V. The count covers 28.6 ms with a quarter more, 36 ms, which is 1,800,000 cycles at 50 MHz (21 bits). The function bench's own range changes, on the typical devices, recover in 0.35 us to 1.95 us. A servo whose range covers sample 20 would not wind up and would allow a count near 3.5 ms, which is where the power-up case lies.
+
+The logic bench's filter model takes the same recovery: 99 mV that decays with 6.2 ms, so that it reaches 1 mV after 28.6 ms.
+
+## 6 READY in the function bench
+
+The function bench drives RANGE from range_ctrl in d_cosim (Icarus). At the real count, the bench would need 1.8 million clock edges, each of which forces time steps in the whole filter. The bench therefore runs its clock at 1 kHz with a count of 36 cycles, built as build/cosim/range_ctrl_bench.vvp, so that READY rises 36 ms after the applied change exactly as at 50 MHz. The logic bench shows in Icarus that the default count of 1,800,000 cycles is what the RTL counts. Icarus runs once in an ngspice run, so the operating points that give the bench's final values come before the sequence and leave the logic out (`.if` on the bench parameter), and the range is forced through a 1 Ohm resistor in them.
