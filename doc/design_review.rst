@@ -59,7 +59,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - Returning to the 1 MHz range rejoins units that hold an old voltage.
      - Serious
      - READY covers the rejoin and the servo's new settling.
-     - function bench switches to the 1 MHz range after the input has crossed the window and prints recover_us. READY is not built yet.
+     - function bench: range_ctrl in d_cosim switches to the 1 MHz range after the input has crossed the window, prints recover_us, and row ready_settled holds OUT within 1 mV of its settled value when READY rises, at every corner. Record `make recovery` and tools/seed_run.sh on the offset run's worst sample (doc/notes/range_ctrl.md, sections 5 and 6).
    * - 9
      - Input-stage gm doubles mid-window and costs phase margin or cutoff.
      - Serious
@@ -149,7 +149,7 @@ A review of revision 3 of the plan gave five more findings.
      - The READY count ignores the servo's settling under mismatch.
      - Serious
      - Count sized at the fastest CLK from the slowest servo settling.
-     - Not built yet (range_ctrl).
+     - Record `make recovery` on sample 20 at ff_hot and ss_cold: slowest 28.6 ms, after a change to the 10 MHz range at ss_cold from a wound-up integrator; count 1,800,000 cycles, 36 ms at 50 MHz. The function bench on sample 20 (tools/seed_run.sh function 20 ss_cold and ff_hot) reads OUT 3.5e-5 mV from settled when READY rises. Row ready_settled at every corner.
    * - 21
      - The Y capacitance target uses three times the cutoff's allowance.
      - Serious
@@ -189,9 +189,9 @@ An earlier reading of the plan gave four more cases. They are numbered S1 to S4 
      - A READY count sized at the slowest CLK ends too early at the fastest.
      - Moderate
      - Size the count at the fastest CLK from the slowest servo with three-sigma mismatch.
-     - Not built yet (range_ctrl).
+     - The count is sized at 50 MHz (doc/notes/range_ctrl.md, section 5), and the logic bench checks that READY rises a full count after every change at that count.
    * - S4
      - READY stays high for two or three cycles after RANGE_SEL changes.
      - Serious
      - Force READY low while RANGE_SEL differs from the applied RANGE.
-     - Not built yet (range_ctrl). The logic bench must poll READY on the next cycle.
+     - READY is gated by RANGE_SEL == RANGE and falls at once. The logic bench checks it a picosecond after every change of RANGE_SEL, and the planted fault ready_ungated (READY from the settled flag alone) is caught by row logic_bench.
