@@ -1,0 +1,108 @@
+# ADC Input Filter (aafilter) Datasheet
+
+## 1 Description
+
+The aafilter is a unity-gain second-order Butterworth low-pass for the input of a SAR ADC on IHP SG13G2. It takes a rail-to-rail input, has a cutoff of 10 MHz or 1 MHz selected by one logic pin, and buffers its output into the SAR's 5 pF sampling capacitor. It runs from 3.0 V to 3.6 V and from -40 C to 85 C on the 3.3 V sg13_hv devices.
+
+The section is a Sallen-Key low-pass built from three identical second-generation current conveyors (CCII+), the kit's rppd resistors and grounded cap_cmim capacitors, so every signal node sits near the input voltage and the input is linear from 0.3 V to VDD - 0.3 V. A slow DC servo holds the DC current in Rin at zero, which removes the quiescent Z error of the feedback conveyor. The range logic range_ctrl, in the VDDL domain, synchronises the range request, applies it and raises READY once the output has settled.
+
+## 2 Block diagram
+
+CCII1 follows IN at X1 and drives the section through Rin. CCII2 drives C1' from X2 and injects a copy of that current into n1 from Z, which makes the feedback capacitor of the section out of grounded capacitors only. CCII3 buffers n2 into the load.
+
+```
+            rbank_in Rin        rbank_r2 R2
+ IN --[Y  CCII1 X]--/\/\--+------/\/\/\----+--[Y  CCII3 X]--+-- OUT
+                 |X1       | n1             | n2             |
+                 |  C1  3 cbank + 2 Cc   C2 cbank + Cc'      5 pF (SAR)
+                 |         |                |
+                 |         +--[Z  CCII2  Y]-+
+                 |         |       X2
+                 |         |       +-- C1' 3 cbank (+ Miller Cc in CCII2)
+                 |         |
+                 +-[servo: integrates V(X1) - V(n1)]--> correction current into n1
+
+ RANGE_SEL --[range_ctrl]-- RANGE --[lvlshift]-- RNG_H, RNG_HB --> banks, bias
+                      +---- READY
+ IREF  --[bias]------ IB1..IB3 (20 uA or 5 uA), IBS (5 uA or 1.25 uA), BIAS_OK --> range_ctrl
+```
+
+## 3 Pins
+
+The analog top level, aafilter, and the range logic, range_ctrl, have the pins listed below.
+
+| Pin       | Block      | Direction | Level            | Description                                        |
+|-----------|------------|-----------|------------------|----------------------------------------------------|
+| VDD       | aafilter   | supply    | 3.0 V to 3.6 V   | Analog supply                                      |
+| VSS       | both       | ground    | 0 V              | Common ground                                      |
+| VDDL      | both       | supply    | 1.08 V to 1.32 V | Logic supply                                       |
+| IN        | aafilter   | input     | 0 V to VDD       | Filter input, linear from 0.3 V to VDD - 0.3 V     |
+| OUT       | aafilter   | output    | 0 V to VDD       | Buffered output into 5 pF                          |
+| IREF      | aafilter   | input     | 10 uA            | Reference current into the IP                      |
+| BIAS_OK   | aafilter   | output    | VDDL logic       | High while IREF is present and VDD is above 2.7 V  |
+| RANGE     | aafilter   | input     | VDDL logic       | Applied range from range_ctrl, 1 selects 10 MHz    |
+| CLK       | range_ctrl | input     | VDDL logic       | Clock, 50 MHz at most                              |
+| RST_N     | range_ctrl | input     | VDDL logic       | Reset, active low                                  |
+| RANGE_SEL | range_ctrl | input     | VDDL logic       | Requested range, asynchronous, 1 selects 10 MHz    |
+| READY     | range_ctrl | output    | VDDL logic       | High once OUT has settled after the last change    |
+
+## 4 Operating conditions
+
+The characteristics of section 5 hold under the conditions below, at the five corners of the sign-off: tt (3.3 V, 27 C), ss_cold and ss_hot (slow devices, 3.0 V, -40 C and 85 C, passives at their worst case) and ff_cold and ff_hot (fast devices, 3.6 V, -40 C and 85 C, passives at their best case).
+
+| Parameter          | Value                                              |
+|--------------------|----------------------------------------------------|
+| Supply VDD         | 3.0 V to 3.6 V                                     |
+| Logic supply VDDL  | 1.08 V to 1.32 V                                   |
+| Temperature        | -40 C to 85 C                                      |
+| IREF               | 10 uA, 10 MOhm source resistance                   |
+| Input source       | 50 Ohm                                             |
+| Load               | 5 pF                                               |
+
+## 5 Electrical characteristics
+
+Every row of the specification and of the project's own configuration is listed below with its limit, its typical figure (tt, the range over its cases), its worst figure over the five corners with the corner, and the margin to the limit. The transistor rows come from the whole filter with the extracted ccii and the schematic netlists of the other cells. Offset rows are three sigma of 30 fixed mismatch samples at tt. The model row compares the Python model with the transistor ac run at the same corner.
+
+<!-- characteristics: begin -->
+<!-- characteristics: end -->
+
+## 6 Range switching and READY
+
+A range change moves the bias, the resistor taps and the capacitor units at once. range_ctrl synchronises RANGE_SEL with two flip-flops and applies it as RANGE. READY falls as soon as RANGE_SEL differs from RANGE and rises 1,800,000 clocks after the last applied change or the release of reset, 36 ms at the fastest CLK of 50 MHz. BIAS_OK low holds range_ctrl in reset, with RANGE in the 1 MHz range.
+
+The count covers the slowest recovery measured on the offset run's worst mismatch sample, which is listed below with the other recoveries (record benches/records/recovery.sp, whole filter with the extracted ccii, sample 20, VDD - 0.3 V).
+
+| Case | ff_hot | ss_cold |
+|---|---|---|
+| Power-up in the 1 MHz range, integrator uncharged | 2.78 ms | 2.63 ms |
+| Change from the 10 MHz range to the 1 MHz range | 1.8 us | 1.59 ms |
+| Change from the 1 MHz range to the 10 MHz range | 0.63 us | 28.6 ms |
+
+The last case at ss_cold starts from an integrator wound beyond the servo's clamp, because sample 20 needs more correction in the 1 MHz range than the clamp gives. On typical devices the function bench recovers within 1 mV 0.35 us after a change to the 10 MHz range and 1.95 us after a change back that rejoins capacitor units holding 0.3 V while the input sits at VDD - 0.3 V (`signoff sim signoff/aafilter.toml function --corner tt`). In that run and in the same bench on sample 20 at ss_cold and ff_hot (tools/seed_run.sh), OUT is within 0.0001 mV of its settled value when READY rises.
+
+## 7 Overload recovery
+
+An input held at a rail for 20 us does not latch any block. After the release to 0.3 V from that rail, OUT is back within 1 mV of its settled value after the times below (block run benches/blocks/overload.sp of this revision, `tools/block.sh benches/blocks/overload.sp`, whole filter with the extracted ccii).
+
+| Range | From VSS, ss_cold | From VSS, ff_hot | From VDD, ss_cold | From VDD, ff_hot |
+|---|---|---|---|---|
+| 10 MHz | 0.31 us | 0.30 us | 0.33 us | 0.32 us |
+| 1 MHz | 14.1 us | 2.1 us | 1.8 us | 1.7 us |
+
+## 8 Typical curves
+
+The frequency and step responses of both ranges at the five corners come from the record benches/records/response.sp (`make plots`, whole filter with the extracted ccii, input at VDD/2).
+
+![Frequency response](response.png)
+
+![Step response](step.png)
+
+## 9 Layout
+
+The ccii is drawn by layout/ccii.tcl with common-centroid input pairs and interdigitated output and replica pairs. It is clean in the kit's DRC deck and matches its schematic in LVS (`signoff run signoff/ccii.toml`). The other blocks are not drawn yet.
+
+| Block | Size | Source |
+|---|---|---|
+| ccii, each of three | 81.1 um by 280.3 um, 22,730 um2 | drawn layout |
+
+![ccii layout](ccii_layout.png)
