@@ -56,7 +56,7 @@ def signoff_spice():
     return settings.get("options", ""), settings.get("init", [])
 
 
-def corner_lines(corner, noise):
+def corner_lines(corner, noise, top=TOP):
     """Includes of a run: the sign-off's header and cells, or corner.py's."""
     options, _ = signoff_spice()
     if corner is None:
@@ -67,7 +67,7 @@ def corner_lines(corner, noise):
         for path in (header, cells):
             if not os.path.isfile(path):
                 raise BenchError(f"no file {path}")
-        text = f".include {header}\n.include {cells}\n.include {TOP}\n"
+        text = f".include {header}\n.include {cells}\n.include {top}\n"
     else:
         extracted = ROOT / "build" / "pex" / "ccii.spice"
         if not extracted.is_file():
@@ -134,9 +134,10 @@ def simulate(folder, deck):
 # Runs
 # ===========================================================================
 
-def run_network(folder, includes, corner):
-    topology = netlist.flatten(TOP.read_text(), cell_text(corner))
-    text, driven = netlist.network_deck(topology, noise=("noise_runs = 1" in includes))
+def run_network(folder, includes, corner, top=TOP):
+    topology = netlist.flatten(Path(top).read_text(), cell_text(corner))
+    text, driven = netlist.network_deck(topology, source=Path(top).name,
+                                        noise=("noise_runs = 1" in includes))
     prepare(folder, includes)
     (folder / "network.sp").write_text(text)
     simulate(folder, folder / "network.sp")
@@ -225,13 +226,13 @@ def worst(values):
     return best
 
 
-def evaluate(folder, corner, noise=False, temperature=None):
+def evaluate(folder, corner, noise=False, temperature=None, top=TOP):
     folder = Path(folder).resolve()
-    includes = corner_lines(corner, noise)
+    includes = corner_lines(corner, noise, top)
     if temperature is None:
         temperature = corner_temperature(corner)
 
-    topology, driven, network_figures = run_network(folder / "network", includes, corner)
+    topology, driven, network_figures = run_network(folder / "network", includes, corner, top)
     port_figures = run_ports(folder / "ports", includes, bias_currents(network_figures, topology))
     cutoffs = run_ac(folder / "ac", includes)
 

@@ -184,7 +184,7 @@ vrange rsel  0     {{fast*vddl}}
 rrange rsel  range 1k
 
 * Conveyor pins: a node that an X pin drives is held at the level, and the
-* others, whose level the network sets, are driven through 1 F. The
+* others, whose level the network sets, are driven through 1 uF. The
 * admittance comes from the node voltages and currents of all the runs, so
 * the coupling capacitors drop out. Bias outputs sit near a conveyor's IB
 * level.
@@ -257,7 +257,7 @@ def network_deck(network, source="top/aafilter.spice", noise=False):
             holds.append(f"vp_{node} {deck_node(node)} 0 dc {{vin_dc}} ac 0")
         else:
             holds.append(f"vp_{node} ac_{node} 0 dc {{vin_dc}} ac 0")
-            holds.append(f"cp_{node} ac_{node} {deck_node(node)} 1")
+            holds.append(f"cp_{node} ac_{node} {deck_node(node)} 1u")
         holds.append(f"hn_{node} sn_{node} 0 vp_{node} 1")
     for node in bias:
         holds.append(f"vb_{node} {deck_node(node)} 0 1")
