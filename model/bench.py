@@ -81,21 +81,30 @@ def corner_lines(corner, noise, top=TOP):
     return text + f".csparam noise_runs = {1 if noise else 0}\n"
 
 
-def corner_temperature(corner):
+def corner_value(corner, variable, column):
+    """A corner's value from SIGNOFF_<VARIABLE>, or from tools/corner.py."""
     if corner is None:
-        value = os.environ.get("SIGNOFF_TEMP")
+        value = os.environ.get(f"SIGNOFF_{variable}")
         if value is None:
-            raise BenchError("SIGNOFF_TEMP is not set")
+            raise BenchError(f"SIGNOFF_{variable} is not set")
         try:
             return float(value)
         except ValueError:
-            raise BenchError(f"SIGNOFF_TEMP is {value}") from None
+            raise BenchError(f"SIGNOFF_{variable} is {value}") from None
     spec = importlib.util.spec_from_file_location("corner_table", ROOT / "tools" / "corner.py")
     table = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(table)
     if corner not in table.CORNERS:
         raise BenchError(f"unknown corner {corner}")
-    return float(table.CORNERS[corner][1])
+    return float(table.CORNERS[corner][column])
+
+
+def corner_temperature(corner):
+    return corner_value(corner, "TEMP", 1)
+
+
+def corner_supply(corner):
+    return corner_value(corner, "VDD", 2)
 
 
 def cell_text(corner):
@@ -179,6 +188,11 @@ def run_ac(folder, includes):
     deck = pattern.sub(".include corner.spice", deck).replace("$ROOT", str(ROOT))
     (folder / "ac.sp").write_text(deck)
     simulate(folder, folder / "ac.sp")
+    return read_ac(folder)
+
+
+def read_ac(folder):
+    check_log(folder / "run.log")
     found = {"fc10_mhz": [], "fc1_mhz": []}
     for line in (folder / "run.log").read_text(errors="replace").splitlines():
         match = FIGURE.match(line.strip())
@@ -227,6 +241,7 @@ def worst(values):
 
 
 def evaluate(folder, corner, noise=False, temperature=None, top=TOP):
+    """Simulate at one corner and compare the model with the transistors."""
     folder = Path(folder).resolve()
     includes = corner_lines(corner, noise, top)
     if temperature is None:
@@ -235,25 +250,39 @@ def evaluate(folder, corner, noise=False, temperature=None, top=TOP):
     topology, driven, network_figures = run_network(folder / "network", includes, corner, top)
     port_figures = run_ports(folder / "ports", includes, bias_currents(network_figures, topology))
     cutoffs = run_ac(folder / "ac", includes)
+    for key, _, _ in RANGES:
+        for level, _ in LEVELS:
+            if "ib_ua" not in port_figures.get(f"r{key}l{level}", {}):
+                raise BenchError(f"the port run printed nothing for r{key}l{level}")
+    return compare(folder, topology, driven, cutoffs, temperature, noise)
 
+
+def load(folder, corner, noise=False, top=TOP):
+    """The same comparison from the runs already in a folder of evaluate()."""
+    folder = Path(folder).resolve()
+    topology = netlist.flatten(Path(top).read_text(), cell_text(corner))
+    _, driven = netlist.network_deck(topology)
+    cutoffs = read_ac(folder / "ac")
+    return compare(folder, topology, driven, cutoffs, corner_temperature(corner), noise)
+
+
+def compare(folder, topology, driven, cutoffs, temperature, noise):
     results = []
     for key, name, reference in RANGES:
         for level, label in LEVELS:
             case = f"r{key}l{level}"
-            if case not in port_figures or "ib_ua" not in port_figures[case]:
-                raise BenchError(f"the port run printed nothing for {case}")
             model = build_filter(folder, case, topology, driven, temperature,
                                  noise and key == "1")
             cutoff = model.cutoff(reference)
             section = model.passives(10 * reference)
             entry = {
                 "case": case, "range": name, "level": label,
+                "ccii": model.conveyors[0].summary(reference, 10 * reference),
                 "model_fc": cutoff, "ngspice_fc": cutoffs[case],
                 "error_pct": error_pct(cutoff, cutoffs[case]),
                 "q": section["q"], "f0": section["f0"], "section": section,
                 "peaking_db": model.peaking_db(reference, cutoff),
                 "gain": float(abs(model.transfer(reference)[0])),
-                "ib_ua": port_figures[case]["ib_ua"],
                 "filter": model,
             }
             if noise and key == "1":
@@ -282,6 +311,8 @@ def report(results, stream=sys.stdout):
         print(f"model_peaking{suffix}_db = {entry['peaking_db']:.3f}", file=stream)
         for key, name, scale in names:
             print(f"section{suffix}_{name} = {entry['section'][key] * scale:.4f}", file=stream)
+        for key, value in entry["ccii"].items():
+            print(f"ccii{suffix}_{key} = {value:.6g}", file=stream)
         if "noise_uv" in entry:
             print(f"model_vn{suffix}_uv = {entry['noise_uv']:.2f}", file=stream)
         print(f"cutoff_err_pct = {entry['error_pct']:.3f}", file=stream)

@@ -86,15 +86,14 @@ class Conveyor:
     # =======================================================================
 
     def summary(self, low, high):
-        """DC-like and high-frequency figures of the block run."""
+        """Figures of the block run at a low and a high frequency."""
         omega = 2 * np.pi * high
-        z_high = self.z_x(high)
         return {
-            "alpha_dc": float(abs(self.alpha(low))),
-            "beta_dc": float(self.beta(low).real),
+            "alpha": float(abs(self.alpha(low))),
+            "beta": float(self.beta(low).real),
             "rx_ohm": float(self.z_x(low).real),
-            "lx_uh": float(z_high.imag / omega * 1e6),
-            "rz_mohm": float(1 / self.y_z(low).real / 1e6) if self.y_z(low).real > 0 else float("inf"),
+            "lx_uh": float(self.z_x(high).imag / omega * 1e6),
+            "gz_us": float(self.y_z(low).real * 1e6),
             "cz_ff": float(self.y_z(high).imag / omega * 1e15),
             "cy_ff": float(self.y_y(high).imag / omega * 1e15),
             "ccopy_ff": float((self.gamma(high) / self.alpha(high)).imag / omega * 1e15),

@@ -174,7 +174,7 @@ model block run of the filter network without its conveyors
 
 .param fast   = 1
 .param level  = 1
-.param vin_dc = {{level == 0 ? 0.3 : (level == 1 ? vdd/2 : vdd - 0.3)}}
+.param vin_dc = {{level == 0 ? 0.3 : (level == 1 ? vdd/2 : (level == 2 ? vdd - 0.3 : level/1000))}}
 
 vvdd   vdd   0     {{vdd}}
 vvddl  vddl  0     {{vddl}}
@@ -202,7 +202,7 @@ set wr_singlescale
 
 foreach sel 1 0
   alterparam fast = $sel
-  foreach lev 0 1 2
+  foreach lev {levels}
     alterparam level = $lev
     reset
     set case = r{{$sel}}l{{$lev}}
@@ -242,7 +242,7 @@ def deck_node(node):
     return "0" if node == "vss" else node
 
 
-def network_deck(network, source="top/aafilter.spice", noise=False):
+def network_deck(network, source="top/aafilter.spice", noise=False, levels=(0, 1, 2)):
     """The network deck and the nodes that it drives, in column order."""
     driven = [node for node in network.signal_nodes() if network.touched(node)]
     bias = []
@@ -279,7 +279,7 @@ def network_deck(network, source="top/aafilter.spice", noise=False):
         sweeps += SWEEP.format(**fields)
         if noise:
             sweeps += NOISE.format(**fields)
-    text = DECK.format(source=source, holds="\n".join(holds), elements="\n".join(lines),
+    text = DECK.format(source=source, levels=" ".join(str(level) for level in levels), holds="\n".join(holds), elements="\n".join(lines),
                        bias_echo="\n".join(echo), sweeps=sweeps)
     return text, driven
 

@@ -14,7 +14,7 @@ class RecordError(Exception):
     pass
 
 
-def read_table(path, names):
+def read_table(path, names, scale="frequency"):
     """Columns of a wrdata record written with wr_vecnames and wr_singlescale.
 
     A vector that is complex takes two columns under the same name and is
@@ -27,8 +27,8 @@ def read_table(path, names):
     if len(lines) < 3:
         raise RecordError(f"{path}: fewer than two data rows")
     header = [name.lower() for name in lines[0]]
-    if header[0] != "frequency":
-        raise RecordError(f"{path}: first column is {header[0]}, not frequency")
+    if header[0] != scale:
+        raise RecordError(f"{path}: first column is {header[0]}, not {scale}")
     try:
         data = np.array([[float(value) for value in row] for row in lines[1:]])
     except ValueError:
@@ -39,7 +39,7 @@ def read_table(path, names):
         raise RecordError(f"{path}: record holds nan or inf")
     frequency = data[:, 0]
     if np.any(np.diff(frequency) <= 0):
-        raise RecordError(f"{path}: frequency does not increase")
+        raise RecordError(f"{path}: {scale} does not increase")
 
     columns = {}
     index = 1

@@ -135,9 +135,9 @@ class Filter:
     def passives(self, frequency):
         """Rin, R2, C1, C2 and the n1 capacitance as the ideal section sees them.
 
-        C1 is what CCII2 copies into n1: the capacitance at X2 and the
-        conveyor's own copied capacitance. C2 holds the Y pins on n2, and the
-        n1 capacitance the Z pin of CCII2.
+        C1 is what CCII2 copies into n1: the capacitance at X2 times the
+        current gain, and the conveyor's own copied capacitance. C2 holds the
+        Y pins on n2, and the n1 capacitance the Z pin of CCII2.
         """
         first, feedback, _, inner = self.roles()
         omega = 2 * np.pi * frequency
@@ -150,7 +150,8 @@ class Filter:
         values = {
             "rin": self.network.resistance(x1, n1, frequency),
             "r2": self.network.resistance(n1, n2, frequency),
-            "c1": self.network.capacitance(x2, frequency) + float(np.ravel(copied)[0]),
+            "c1": (self.network.capacitance(x2, frequency) * float(np.ravel(conveyor.beta(frequency).real)[0])
+                   + float(np.ravel(copied)[0])),
             "c2": self.network.capacitance(n2, frequency) + float(np.ravel(y_pins)[0]),
             "cn1": self.network.capacitance(n1, frequency)
             + float(np.ravel(conveyor.y_z(frequency).imag / omega)[0]),

@@ -108,6 +108,8 @@ def test_current_gain_and_unequal_c1p(beta):
     expected = analytic(FREQUENCIES, rin, r2, c1, c2, c1p, beta)
     assert np.allclose(model.transfer(FREQUENCIES), expected, rtol=1e-5, atol=0)
 
+    assert model.passives(1e6)["c1"] == pytest.approx(beta * c1p, rel=1e-6)
+
     # a Z current of the wrong sign or twice the size gives another section
     for wrong in (-beta, 2 * beta):
         other = analytic(FREQUENCIES, rin, r2, c1, c2, c1p, wrong)

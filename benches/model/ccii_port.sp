@@ -5,10 +5,11 @@ model block run of the ccii ports
 
 .include corner.spice
 
-* fast = 1 for the 10 MHz range, level 0, 1, 2 for 0.3 V, VDD/2, VDD - 0.3 V
+* fast = 1 for the 10 MHz range, level 0, 1, 2 for 0.3 V, VDD/2, VDD - 0.3 V,
+* and a level above 2 in millivolts for the long records
 .param fast   = 1
 .param level  = 1
-.param vin_dc = {level == 0 ? 0.3 : (level == 1 ? vdd/2 : vdd - 0.3)}
+.param vin_dc = {level == 0 ? 0.3 : (level == 1 ? vdd/2 : (level == 2 ? vdd - 0.3 : level/1000))}
 
 * The bias current of each range, ib_r10 and ib_r1, is what the filter's
 * bias block delivers in the network run at the same corner, and comes in
