@@ -97,6 +97,50 @@ crossings: netlist layout
 	done; exit $$status
 
 # ===========================================================================
+# Model records, too long for CI
+# ===========================================================================
+# The steps run in order at MODEL_CORNER, each into its own folder under
+# build/model/records, and each step reads what the ones before it wrote.
+
+MODEL_CORNER := tt
+MODEL_OUT    := build/model/records
+MODEL_RUN    := $(PYTHON) -m model.sweeps
+
+.PHONY: model-records model-run model-levels model-thd model-check model-noise model-plots
+
+model-records: netlist layout
+	$(MODEL_RUN) model --corner $(MODEL_CORNER) --out $(MODEL_OUT)
+	$(MODEL_RUN) levels --corner $(MODEL_CORNER) --out $(MODEL_OUT)
+	$(MODEL_RUN) thd --corner $(MODEL_CORNER) --out $(MODEL_OUT)
+	$(MODEL_RUN) check --corner $(MODEL_CORNER) --out $(MODEL_OUT)
+	$(MODEL_RUN) noise --corner $(MODEL_CORNER) --out $(MODEL_OUT)
+	$(PYTHON) -m model.plots --records $(MODEL_OUT)/$(MODEL_CORNER)
+
+# block runs, the filter's ac and .noise, and the followers' DC sweeps
+model-run: netlist layout
+	$(MODEL_RUN) model --corner $(MODEL_CORNER) --out $(MODEL_OUT)
+
+# the block runs again at levels 0.1 V apart, for the distortion
+model-levels:
+	$(MODEL_RUN) levels --corner $(MODEL_CORNER) --out $(MODEL_OUT)
+
+# model THD against amplitude and frequency, both ranges
+model-thd:
+	$(MODEL_RUN) thd --corner $(MODEL_CORNER) --out $(MODEL_OUT)
+
+# transistor THD at five points, two runs at a time, beside the model
+model-check:
+	$(MODEL_RUN) check --corner $(MODEL_CORNER) --out $(MODEL_OUT)
+
+# transistor .noise spectrum beside the model's
+model-noise:
+	$(MODEL_RUN) noise --corner $(MODEL_CORNER) --out $(MODEL_OUT)
+
+# doc/model_thd.png and doc/model_noise.png from the records at tt
+model-plots:
+	$(PYTHON) -m model.plots --records $(MODEL_OUT)/tt
+
+# ===========================================================================
 # Tests and sign-off
 # ===========================================================================
 

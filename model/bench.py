@@ -1,17 +1,10 @@
 # ---------------------------------------------------------------------------
 # bench.py    model bench: block runs, filter ac and the model's cutoff
 # ---------------------------------------------------------------------------
-"""Run the model's block decks and the whole filter's ac at one corner.
-
-Under `signoff` the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR. Outside it, --corner and --out select a corner of
-tools/corner.py with the extracted ccii and the sign-off's options.
-"""
 import argparse
 import importlib.util
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -118,7 +111,10 @@ def cell_text(corner):
 
 
 def prepare(folder, includes):
+    """A run folder with the kit's and the sign-off's .spiceinit, and no old records."""
     folder.mkdir(parents=True, exist_ok=True)
+    for stale in list(folder.glob("*.dat")) + list(folder.glob("run.log")):
+        stale.unlink()
     _, init = signoff_spice()
     kit = kit_folder() / "libs.tech" / "ngspice" / ".spiceinit"
     if not kit.is_file():
@@ -143,10 +139,9 @@ def simulate(folder, deck):
 # Runs
 # ===========================================================================
 
-def run_network(folder, includes, corner, top=TOP):
+def run_network(folder, includes, corner, top=TOP, noise=False):
     topology = netlist.flatten(Path(top).read_text(), cell_text(corner))
-    text, driven = netlist.network_deck(topology, source=Path(top).name,
-                                        noise=("noise_runs = 1" in includes))
+    text, driven = netlist.network_deck(topology, source=Path(top).name, noise=noise)
     prepare(folder, includes)
     (folder / "network.sp").write_text(text)
     simulate(folder, folder / "network.sp")
@@ -171,9 +166,13 @@ def bias_currents(figures, topology):
     return currents
 
 
+def bias_lines(currents):
+    """The conveyors' IB of each range as the .params of the ports run."""
+    return "".join(f".param ib_r{name} = {value:.6g}u\n" for name, value in currents.items())
+
+
 def run_ports(folder, includes, currents):
-    lines = "".join(f".param ib_r{name} = {value:.6g}u\n" for name, value in currents.items())
-    prepare(folder, includes + lines)
+    prepare(folder, includes + bias_lines(currents))
     simulate(folder, PORT_DECK)
     return read_figures(folder / "run.log")
 
@@ -247,7 +246,7 @@ def evaluate(folder, corner, noise=False, temperature=None, top=TOP):
     if temperature is None:
         temperature = corner_temperature(corner)
 
-    topology, driven, network_figures = run_network(folder / "network", includes, corner, top)
+    topology, driven, network_figures = run_network(folder / "network", includes, corner, top, noise)
     port_figures = run_ports(folder / "ports", includes, bias_currents(network_figures, topology))
     cutoffs = run_ac(folder / "ac", includes)
     for key, _, _ in RANGES:
@@ -333,7 +332,6 @@ def main(argv=None):
             return 2
     else:
         folder = arguments.out or str(ROOT / "build" / "model" / arguments.corner)
-        shutil.rmtree(folder, ignore_errors=True)
     try:
         results = evaluate(folder, arguments.corner, arguments.noise)
     except (BenchError, RecordError, OSError, ValueError, KeyError) as error:

@@ -1,13 +1,10 @@
 # ---------------------------------------------------------------------------
 # plots.py    pictures of the model's long records
 # ---------------------------------------------------------------------------
-"""Draw doc/model_thd.png and doc/model_noise.png from the records at tt.
-
-Both pictures are model output. They read thd_model.csv, thd_check.csv and
-noise.csv, which `make model-records` writes under build/model/records/tt
-with the extracted ccii; the transistor points on them come from the same
-records (thd_point.sp and noise_spectrum.sp on the whole filter).
-"""
+# Both pictures are model output, drawn from the records that
+# `make model-records` writes under build/model/records/tt with the
+# extracted ccii. Their transistor points come from the same records
+# (thd_point.sp and noise_spectrum.sp on the whole filter).
 import argparse
 import csv
 import sys

@@ -1,14 +1,6 @@
 # ---------------------------------------------------------------------------
 # sweeps.py    long records of the model, outside the sign-off
 # ---------------------------------------------------------------------------
-"""Long records at one corner (default tt), each step in its own folder.
-
-    python3 -m model.sweeps model    block runs, filter ac and noise, followers
-    python3 -m model.sweeps levels   block runs again at levels 0.1 V apart
-    python3 -m model.sweeps thd      model THD against amplitude and frequency
-    python3 -m model.sweeps check    transistor THD at a few points, with the model
-    python3 -m model.sweeps noise    transistor .noise spectrum, with the model
-"""
 import argparse
 import csv
 import os
@@ -58,8 +50,7 @@ def run_model(out, corner):
                                    bench.netlist.flatten(bench.TOP.read_text(),
                                                          bench.cell_text(corner)))
     includes = bench.corner_lines(corner, False)
-    lines = "".join(f".param ib_r{name} = {value:.6g}u\n" for name, value in currents.items())
-    bench.prepare(folder / "follower", includes + lines)
+    bench.prepare(folder / "follower", includes + bench.bias_lines(currents))
     bench.simulate(folder / "follower", FOLLOWER_DECK)
     bench.report(results)
     return results
@@ -89,8 +80,7 @@ def run_levels(out, corner):
     deck = bench.PORT_DECK.read_text()
     if "  foreach lev 0 1 2\n" not in deck:
         raise RecordError(f"{bench.PORT_DECK} has no level loop to widen")
-    lines = "".join(f".param ib_r{name} = {value:.6g}u\n" for name, value in currents.items())
-    bench.prepare(folder / "ports", includes + lines)
+    bench.prepare(folder / "ports", includes + bench.bias_lines(currents))
     (folder / "ports" / "ccii_port.sp").write_text(deck.replace("  foreach lev 0 1 2\n",
                                                                 f"  foreach lev {codes}\n"))
     bench.simulate(folder / "ports", folder / "ports" / "ccii_port.sp")

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import bench, conveyor, netlist  # noqa: E402
+from model.distortion import Distortion, Follower  # noqa: E402
 from model.network import BOLTZMANN, KELVIN, Network, from_network_run  # noqa: E402
 from model.records import RecordError, check_log, read_table  # noqa: E402
 from model.response import Response  # noqa: E402
@@ -155,6 +156,51 @@ def test_rc_noise_integrates_to_the_closed_form():
     expected = 4 * kt * (resistance + SOURCE_OHM) * pole * spread
     assert integrate_noise(frequency, density) == pytest.approx(math.sqrt(expected), rel=1e-3)
     assert shares["network"].max() > 100 * shares["source"].max()
+
+
+# ===========================================================================
+# Distortion
+# ===========================================================================
+
+CENTRE = 1.65
+
+
+def follower(curvature):
+    level = np.linspace(0.2, 3.1, 300)
+    return Follower(level, level + curvature * (level - CENTRE) ** 2)
+
+
+def test_static_part_of_two_square_law_followers():
+    # two followers in a row double the second harmonic of one: HD2 = k A
+    filters = {level: section(10e3, 10e3, 8e-12, 4e-12) for level in (0.3, CENTRE, 3.0)}
+    model = Distortion(filters, follower(1e-3), CENTRE)
+    result = model.thd_db(1.0, 1e3)
+    assert result["static"] == pytest.approx(20 * math.log10(1e-3), abs=0.05)
+    assert result["dynamic"] < -150
+
+
+def test_dynamic_part_of_a_level_dependent_section():
+    # Im H linear in the level: HD2 = A q1 / 2 against the fundamental
+    filters = {0.3: section(9e3, 10e3, 8e-12, 4e-12),
+               CENTRE: section(10e3, 10e3, 8e-12, 4e-12),
+               3.0: section(11e3, 10e3, 8e-12, 4e-12)}
+    model = Distortion(filters, follower(0.0), CENTRE)
+    amplitude, tone = 1.2, 100e3
+    quadrature = [np.imag(filters[level].transfer(tone)[0]) for level in (0.3, CENTRE, 3.0)]
+    slope = np.polyfit([0.3, CENTRE, 3.0], quadrature, 2)
+    q1 = np.polyval(np.polyder(slope), CENTRE)
+    q2 = slope[0]
+    fundamental = amplitude * abs(filters[CENTRE].transfer(tone)[0])
+    second = amplitude ** 2 * abs(q1) / 2
+    third = amplitude ** 3 * abs(q2) / 4
+    expected = 10 * math.log10((second ** 2 + third ** 2) / fundamental ** 2)
+    assert model.thd_db(amplitude, tone)["dynamic"] == pytest.approx(expected, abs=0.2)
+
+
+def test_tone_beyond_the_modelled_levels_fails():
+    filters = {level: section(10e3, 10e3, 8e-12, 4e-12) for level in (0.3, CENTRE, 3.0)}
+    with pytest.raises(RecordError):
+        Distortion(filters, follower(0.0), CENTRE).thd_db(1.5, 1e3)
 
 
 # ===========================================================================

@@ -73,6 +73,8 @@ The project needs these tools on the PATH: ngspice 45, xschem, Magic, GNU make, 
 
 The block runs (`make blocks`) simulate single cells, and the whole filter for the overload case, at the corners each deck names, in their own folders under build/blocks. They are records, not locked rows. `make records` runs the longer records outside CI: settle10 and settle1 on five mismatch seeds, and each block's shortest run at the crossings of process, supply and passives.
 
+The model of the filter (model/, doc/notes/model.md) takes each conveyor's port responses and noise from block runs of the extracted ccii, and the rest of the filter from a block run of the top level without its conveyors, at the same corner. Its bench, `signoff sim signoff/aafilter.toml model --corner tt`, also runs the whole filter's ac and prints the model cutoff against the transistor cutoff for both ranges and three levels. `make model-records` runs the model's longer records at tt, one step after another under build/model/records (THD against amplitude and frequency from the model, transistor THD at five points beside it, and the output noise spectrum against .noise), and redraws doc/model_thd.png and doc/model_noise.png, which are model output. It took 11 minutes on two cores, and the steps can be rerun alone (`make model-run`, `model-levels`, `model-thd`, `model-check`, `model-noise`, `model-plots`). The model needs scipy and matplotlib beside numpy.
+
 The specification asks for two layout rules, LU.b and the spacing beside wide metal, to be measured by a script of the project's own. The kit's KLayout deck, which `signoff` runs on the drawn ccii, checks both (rules LU.a, LU.b, M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR), so the project does not repeat them. This exception stands in the pending list.
 
 ## 5 Design files and open items
@@ -90,6 +92,9 @@ The files of the project are listed below.
 | tools/corner.py, tools/block.sh | Model and supply header of a block run, and the block runner |
 | tools/merge_fingers.py | Joins the parallel fingers of the ccii's Magic extraction into build/pex/ccii.spice, the netlist that the filter benches simulate |
 | tools/thd.py | THD post-processor of the thd bench |
+| model/*.py | Python model of the filter, its command bench (model/bench.py) and its long records (model/sweeps.py, model/plots.py) |
+| benches/model/*.sp | Block runs of the model (ccii ports and follower) and transistor records of THD and noise |
+| doc/model_thd.png, doc/model_noise.png | Model output of the records at tt, drawn by model/plots.py (generated) |
 | signoff/aafilter.toml, signoff/ccii.toml | Sign-off configurations, including the locked limits |
 | signoff/pending | Rows not met yet, and parts not built yet |
 | doc/design_review.rst | Review findings with the runs that cover them |
@@ -97,4 +102,4 @@ The files of the project are listed below.
 
 The following departures from the plan are deliberate. The two resistor banks are separate cells (rbank_in and rbank_r2), because an xschem schematic netlisted as a subcircuit carries no parameters. Each bank bypasses its extra section with one gate in the 10 MHz range instead of tapping each range. The resistors sit below the plan's values because the conveyors close at 29 MHz to 43 MHz instead of 60 MHz (doc/notes/aafilter.md, section 3). The bias block takes RNG_HB alone, and a 324 kOhm resistor gives X2 a DC path, because both let ngspice find the whole filter's operating point (doc/notes/aafilter.md, section 1). The benches add 100 GOhm from every node to ground for the same reason.
 
-Not built yet: range_ctrl with READY and BIAS_OK, the Python model and its cutoff comparison, the datasheet, the model and logic faults, and the filter's rows on the extracted ccii.
+Not built yet: range_ctrl with READY and BIAS_OK, the datasheet, the logic fault, and the filter's rows on the extracted ccii.
