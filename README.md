@@ -40,30 +40,16 @@ The analog top level, aafilter, has the following pins.
 
 ## 3 Results
 
-The table below lists every locked row at the corners that the sign-off covers. All figures come from `signoff run signoff/aafilter.toml` in a clean-clone run of `.ci/run` of this revision's circuits, with 100 GOhm node shunts, and signoff noted no transient fallback operating point. Every filter bench simulates the extracted ccii (build/pex/ccii.spice, Magic's extraction of the drawn cell) and the schematic netlists of the servo, bias, level shifter and banks. signoff's own lines say "met on the schematic" and list the schematic cells, because a configuration of kind models names the cells that stay schematic, and the ccii is the one cell that it takes from the layout. Where a row holds several cases (input levels, steps, loops), the worst case is given.
+The table below lists every locked row and every row of the project's own with the figures of the last clean-clone run of `.ci/run` on this revision (`signoff run signoff/aafilter.toml`, 100 GOhm node shunts). Every filter bench simulates the extracted ccii (build/pex/ccii.spice, Magic's extraction of the drawn cell) and the schematic netlists of the servo, bias, level shifter and banks. signoff's own lines say "met on the schematic" and list the schematic cells, because a configuration of kind models names the cells that stay schematic, and the ccii is the one cell that it takes from the layout. Where a row holds several cases (input levels, steps, loops), the typical column gives their span and the worst column the case nearest the limit. doc/datasheet.md repeats the table.
 
-| Row | Limit | tt | Worst corner | Status |
-|-----|-------|----|--------------|--------|
-| Cutoff, 10 MHz range (ac.fc10_mhz) | 9.5 to 10.5 MHz at tt, 7.5 to 12.5 MHz | 9.78 to 9.86 MHz | 7.95 MHz (ss_hot), 12.03 MHz (ff_cold) | Met |
-| Cutoff, 1 MHz range (ac.fc1_mhz) | 0.95 to 1.05 MHz at tt, 0.75 to 1.25 MHz | 1.004 to 1.010 MHz | 0.835 MHz (ss_hot), 1.224 MHz (ff_cold) | Met |
-| DC gain, both ranges (dc.gain10, dc.gain1) | 0.98 to 1.01 | 0.99998 to 1.0004 | 0.99951 and 1.0022 (ff_hot) | Met |
-| THD, 2.4 Vpp 100 kHz (thd.thd10_db) | -50 dB, stretch -60 dB at tt | -69.0 dB | -65.8 dB (ss_hot) | Met, stretch met |
-| Settling, 10 MHz range (settle10.t10_ns) | 300 ns | 221 to 287 ns | 345.9 ns (ss_cold) | Missed at ss_cold and ss_hot (326.5 ns) on the step that ends at VDD - 0.3 V, and at ss_hot on the step from 0.3 V to 1.3 V (313.0 ns) |
-| Settling, 1 MHz range (settle1.t1_ns) | 3000 ns | 1.91 to 2.20 us | 2.65 us (ss_cold) | Met |
-| Offset, 10 MHz range, three sigma (offset.os10_*) | 15 mV | -11.4 mV to +11.2 mV | tt only | Met |
-| Offset, 1 MHz range, three sigma (offset.os1_*) | 15 mV | -25.9 mV to +30.7 mV | tt only | Missed by one sample of 30 on the servo's clamp |
-| Noise, 1 kHz to 100 MHz (noise.vn10_uv) | 250 uV | 169 uV | 185 uV (ff_hot) | Met |
-| Supply current (idd.idd10_ma, idd.idd1_ma) | 1.6 mA, 0.45 mA | 1.347 mA, 0.399 mA | tt only | Met |
-| Rejection at ten times the cutoff (function.reject_db) | 38 dB at tt, 34 dB | 57.6 dB | 50.7 dB (ff_cold) | Met |
-| Phase margin (stability.pm_deg) | 45 deg | 53.8 deg | 51.6 deg (ff_hot) | Met |
-| Gain margin (stability.gm_db) | 10 dB | 13.7 dB | 8.97 dB (ff_cold, 1 MHz range, conveyors 1 and 3) | Missed at ff_cold |
-| Level shifter crossing (lvlshift.full_swing_ns), own row | 20 ns at ss_cold, VDD 3.6 V | | 6.14 ns | Met |
+<!-- characteristics: begin -->
+<!-- characteristics: end -->
 
 Settling is measured against a settled operating point at each final level, and each step is watched for 30 us (10 MHz range) or 100 us (1 MHz range). The 1 MHz range met 3 us at every corner once the node shunts of the sign-off options were raised from 10 GOhm to 100 GOhm, because the 10 GOhm shunts leaked from the servo's integrator (doc/notes/aafilter.md, section 4). On five mismatch seeds at tt (`make settle-seeds`) the 1 MHz range still shows the slow tail of the servo (section 4 of the same notes). In the 10 MHz range the step that ends at VDD - 0.3 V slews: at ss_cold X1 follows IN at about 6 V/us for the first 180 ns, and the section then rings out past 300 ns.
 
 The overload block run (benches/blocks/overload.sp, whole filter with the extracted ccii) holds the input at a rail for 20 us and releases it to 0.3 V from that rail. At ss_cold and ff_hot OUT is back within 1 mV of its settled value after 0.30 us to 0.33 us in the 10 MHz range, and after 2.1 us (ff_hot) to 14.1 us (ss_cold) from VSS and 1.7 us to 1.8 us from VDD in the 1 MHz range. No block latched. The release from VSS at ss_cold misses the 3 us settle time that the plan asks of it; the crossings of process, supply and passives are in doc/notes/aafilter.md, section 8.
 
-The function bench switches the range three times (to the 1 MHz range, back to 10 MHz, and to the 1 MHz range after the input has crossed the window) and prints recover_us, the time until OUT is within 1 mV of its servo-settled value. In `make sim` at tt the three range-switch recoveries are 1.72 us, 0.41 us and 3.60 us. The last is the rejoin of capacitor units that hold the old level. Each window is 30 us, so these figures cover the filter and only the start of the servo's re-settling.
+The function bench drives RANGE from range_ctrl in d_cosim and switches the range twice: to the 10 MHz range with the input at 0.3 V, and back to the 1 MHz range after the input has crossed to VDD - 0.3 V, which rejoins capacitor units that still hold 0.3 V. It prints recover_us, the time until OUT is within 1 mV of its servo-settled value, and ready_error_mv, OUT against that value when READY rises. In `signoff sim signoff/aafilter.toml function --corner tt` the range-switch recoveries are 0.35 us and 1.95 us, and READY rises 36 ms after the change back with OUT 2e-6 mV from its settled value. The bench runs about 7 minutes at each corner, because it must simulate the whole count (doc/notes/range_ctrl.md, section 6).
 
 The drawn ccii (doc/ccii_layout.png, 81.1 um by 280.3 um) is clean in the kit's DRC deck and matches its schematic in LVS in `signoff run signoff/ccii.toml`. Its bandwidth row, the sign-off's ccii_bw bench on the extracted layout at the five corners, reads 24.2 MHz to 49.6 MHz against 60 MHz. Every filter bench simulates the extracted cell with its fingers joined by tools/merge_fingers.py.
 
