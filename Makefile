@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 CELLS    := ccii servo bias lvlshift rbank_in rbank_r2 cbank
+BANKS    := rbank_in rbank_r2 cbank
 BENCHES  := ac dc thd settle10 settle1 offset noise idd stability function
 CONFIG   := signoff/aafilter.toml
 CONFIGS  := signoff/aafilter.toml signoff/ccii.toml
@@ -28,25 +29,26 @@ all: netlist
 # Schematics and netlists
 # ===========================================================================
 
-# The schematics are typed out from the cell sources and committed
+# The banks are typed out by tools/banks.py, the other cells are drawn
 schematics:
-	for cell in $(CELLS); do $(PYTHON) tools/spice2sch.py cells/$$cell.spice cells/$$cell.sch || exit 1; done
+	$(PYTHON) tools/banks.py $(BANKS)
 
 check-schematics:
-	mkdir -p build/sch
-	for cell in $(CELLS); do \
-	  $(PYTHON) tools/spice2sch.py cells/$$cell.spice build/sch/$$cell.sch || exit 1; \
-	  cmp -s build/sch/$$cell.sch cells/$$cell.sch || { echo "cells/$$cell.sch is stale: run make schematics"; exit 1; }; \
+	rm -rf build/sch/banks
+	$(PYTHON) tools/banks.py $(BANKS) --out build/sch/banks
+	for cell in $(BANKS); do \
+	  cmp -s build/sch/banks/$$cell.sch cells/$$cell.sch || { echo "cells/$$cell.sch is stale: run make schematics"; exit 1; }; \
 	done
 
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: cells/%.sch cells/%.spice tools/netcheck.py
+# Every netlist must keep its cell's port order and leave no net unnamed
+build/netlist/%.spice: cells/%.sch cells/ports tools/netcheck.py
 	mkdir -p $(TOOLHOME)/.xschem build/netlist
 	rm -f $@
 	$(XSCHEM) -o $(CURDIR)/build/netlist $<
 	test -s $@
-	$(PYTHON) tools/netcheck.py cells/$*.spice $@
+	$(PYTHON) tools/netcheck.py --ports cells/ports $@ || { rm -f $@; exit 1; }
 
 # ===========================================================================
 # Simulation

@@ -118,8 +118,8 @@ The first transistor-level filter was reviewed cell by cell against its sign-off
    * - 17
      - The leaf schematics are typed out from SPICE.
      - Moderate
-     - Not done yet. The cells are still typed out by tools/spice2sch.py.
-     - make check-schematics. Listed as pending.
+     - The drawn xschem schematics are the sources of ccii, servo, bias and lvlshift, tools/banks.py types out the three range banks, and no leaf SPICE source is left. Each drawn netlist matched its former SPICE source device for device when it replaced it.
+     - make netlist (port table and named nets), make check-schematics, tests/test_schematic_tools.py, and the ccii LVS in signoff/ccii.toml.
 
 3 Review of revision 3
 ======================

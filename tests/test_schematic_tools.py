@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
-# test_schematic_tools.py    cell source to schematic and netlist check
+# test_schematic_tools.py    bank generator and netlist checks
 # ---------------------------------------------------------------------------
+import copy
+import os
 import pathlib
 import subprocess
 import sys
@@ -10,66 +12,134 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import banks  # noqa: E402
 import netcheck  # noqa: E402
-import spice2sch  # noqa: E402
 
-CASE = ROOT / "tests" / "cases" / "pair.spice"
-
-
-def test_parse_keeps_ports_devices_and_reasons():
-    name, ports, groups = spice2sch.parse(CASE.read_text())
-    assert name == "pair"
-    assert ports == ["A", "B", "G", "VDD", "VSS"]
-    devices = [d for _, group in groups for d in group]
-    assert [d["name"] for d in devices] == ["M1", "M2", "R1", "C1", "C2"]
-    assert devices[0]["reason"] == "reason text"
-    assert devices[2]["nets"] == ["A", "B", "VSS"]
+PAIR = ROOT / "tests" / "cases" / "pair.spice"
+RBANK_IN = ROOT / "tests" / "cases" / "rbank_in.spice"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
-def test_schematic_places_a_label_on_every_pin():
-    name, ports, groups = spice2sch.parse(CASE.read_text())
-    text = spice2sch.schematic(name, ports, groups, "pair.spice")
-    assert text.count("{lab_pin.sym}") == 4 + 4 + 2 + 2 + 2
-    assert "body=VSS" in text
-    assert "name=M2 l=0.4u w=4u ng=2 m=1 model=sg13_hv_pmos" in text
+def xschem_netlist(folder, cell, text):
+    schematic = folder / ("%s.sch" % cell)
+    schematic.write_text(text)
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    rc = pathlib.Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
+    subprocess.run(
+        ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc),
+         "--tcl", "set top_is_subckt 1; set undo_type memory",
+         "-o", str(folder), str(schematic)],
+        check=True, env={"HOME": str(home), "PATH": "/usr/local/bin:/usr/bin:/bin",
+                         "PDK_ROOT": PDK_ROOT, "PDK": "ihp-sg13g2"},
+        capture_output=True)
+    return netcheck.read(str(folder / ("%s.spice" % cell)))
 
 
-def test_unknown_device_is_refused():
-    with pytest.raises(spice2sch.SourceError):
-        spice2sch.parse(".subckt bad A B\nR1 A B 1k\n.ends\n")
+# ===========================================================================
+# Bank generator
+# ===========================================================================
 
+def test_known_bank_netlists_to_its_reference(tmp_path):
+    netlist = xschem_netlist(tmp_path, "rbank_in", banks.schematic("rbank_in"))
+    assert netcheck.compare(netcheck.read(str(RBANK_IN)), netlist) == []
+    table = netcheck.read_ports(str(ROOT / "cells" / "ports"))
+    assert netcheck.check_ports(table, netlist) == []
+
+
+def test_swapped_gate_sizes_are_caught(tmp_path, monkeypatch):
+    table = copy.deepcopy(banks.RBANKS)
+    table["rbank_in"]["nmos"], table["rbank_in"]["pmos"] = table["rbank_in"]["pmos"], table["rbank_in"]["nmos"]
+    monkeypatch.setattr(banks, "RBANKS", table)
+    netlist = xschem_netlist(tmp_path, "rbank_in", banks.schematic("rbank_in"))
+    problems = netcheck.compare(netcheck.read(str(RBANK_IN)), netlist)
+    assert len(problems) == 2
+    assert problems[0].startswith("XM1") and problems[1].startswith("XM2")
+
+
+def test_swapped_sections_are_caught(tmp_path, monkeypatch):
+    table = copy.deepcopy(banks.RBANKS)
+    table["rbank_in"]["kept"], table["rbank_in"]["extra"] = table["rbank_in"]["extra"], table["rbank_in"]["kept"]
+    monkeypatch.setattr(banks, "RBANKS", table)
+    netlist = xschem_netlist(tmp_path, "rbank_in", banks.schematic("rbank_in"))
+    assert netcheck.compare(netcheck.read(str(RBANK_IN)), netlist)
+
+
+@pytest.mark.parametrize("key", ["extra", "nmos", "loads"])
+def test_missing_value_is_refused(monkeypatch, key):
+    table = copy.deepcopy(banks.RBANKS)
+    del table["rbank_r2"][key]
+    monkeypatch.setattr(banks, "RBANKS", table)
+    with pytest.raises(banks.BankError, match=key):
+        banks.schematic("rbank_r2")
+
+
+def test_empty_and_unknown_values_are_refused(monkeypatch):
+    table = copy.deepcopy(banks.CBANKS)
+    table["cbank"]["switched"] = ()
+    monkeypatch.setattr(banks, "CBANKS", table)
+    with pytest.raises(banks.BankError, match="switched"):
+        banks.schematic("cbank")
+    with pytest.raises(banks.BankError):
+        banks.schematic("nobank")
+    rtable = copy.deepcopy(banks.RBANKS)
+    rtable["rbank_in"]["loads"] = (("C9", "N7", "5f"),)
+    monkeypatch.setattr(banks, "RBANKS", rtable)
+    with pytest.raises(banks.BankError, match="N7"):
+        banks.schematic("rbank_in")
+
+
+def test_committed_banks_are_the_generator_output():
+    for cell in list(banks.RBANKS) + list(banks.CBANKS):
+        assert (ROOT / "cells" / ("%s.sch" % cell)).read_text() == banks.schematic(cell), cell
+
+
+def test_main_writes_and_fails(tmp_path, monkeypatch):
+    assert banks.main(["cbank", "--out", str(tmp_path)]) == 0
+    assert "Generated by tools/banks.py" in (tmp_path / "cbank.sch").read_text()
+    assert banks.main(["nobank", "--out", str(tmp_path / "other")]) == 1
+    assert not (tmp_path / "other").exists()
+
+
+# ===========================================================================
+# Netlist checks
+# ===========================================================================
 
 def test_netcheck_equal_and_changed(tmp_path):
-    same = netcheck.read(str(CASE))
+    same = netcheck.read(str(PAIR))
     assert netcheck.compare(same, same) == []
     changed = tmp_path / "changed.spice"
-    changed.write_text(CASE.read_text().replace("w=4u l=0.4u", "w=8u l=0.4u"))
+    changed.write_text(PAIR.read_text().replace("w=4u l=0.4u", "w=8u l=0.4u"))
     problems = netcheck.compare(same, netcheck.read(str(changed)))
     assert len(problems) == 1 and "XM2" in problems[0]
     swapped = tmp_path / "swapped.spice"
-    swapped.write_text(CASE.read_text().replace(".subckt pair A B G", ".subckt pair B A G"))
+    swapped.write_text(PAIR.read_text().replace(".subckt pair A B G", ".subckt pair B A G"))
     assert netcheck.compare(same, netcheck.read(str(swapped)))
+
+
+def test_netcheck_ports_table(tmp_path):
+    table = tmp_path / "ports"
+    table.write_text("# cells\npair  A B G VDD VSS\n")
+    assert netcheck.main(["netcheck", "--ports", str(table), str(PAIR)]) == 0
+    table.write_text("pair  B A G VDD VSS\n")
+    assert netcheck.main(["netcheck", "--ports", str(table), str(PAIR)]) == 1
+    table.write_text("other  A B G VDD VSS\n")
+    assert netcheck.main(["netcheck", "--ports", str(table), str(PAIR)]) == 1
+
+
+def test_netcheck_refuses_unnamed_nets(tmp_path):
+    open_pin = tmp_path / "open.spice"
+    open_pin.write_text(PAIR.read_text().replace("XR1 A B VSS", "XR1 A net3 VSS"))
+    problems = netcheck.check_ports({"pair": ["A", "B", "G", "VDD", "VSS"]}, netcheck.read(str(open_pin)))
+    assert len(problems) == 1 and "net3" in problems[0]
 
 
 def test_netcheck_refuses_garbled_input(tmp_path):
     garbled = tmp_path / "garbled.spice"
     garbled.write_text("no subcircuit here\n")
-    assert netcheck.main(["netcheck", str(CASE), str(garbled)]) == 1
-    assert netcheck.main(["netcheck", str(CASE), str(tmp_path / "missing.spice")]) == 1
-
-
-def test_xschem_netlist_matches_source(tmp_path):
-    sch = tmp_path / "pair.sch"
-    assert spice2sch.main(["spice2sch", str(CASE), str(sch)]) == 0
-    home = tmp_path / "home"
-    (home / ".xschem").mkdir(parents=True)
-    rc = pathlib.Path("/opt/pdk/ihp-sg13g2/libs.tech/xschem/xschemrc")
-    subprocess.run(
-        ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc),
-         "--tcl", "set top_is_subckt 1; set undo_type memory",
-         "-o", str(tmp_path), str(sch)],
-        check=True, env={"HOME": str(home), "PATH": "/usr/local/bin:/usr/bin:/bin",
-                         "PDK_ROOT": "/opt/pdk", "PDK": "ihp-sg13g2"},
-        capture_output=True)
-    netlist = tmp_path / "pair.spice"
-    assert netcheck.compare(netcheck.read(str(CASE)), netcheck.read(str(netlist))) == []
+    assert netcheck.main(["netcheck", str(PAIR), str(garbled)]) == 1
+    assert netcheck.main(["netcheck", str(PAIR), str(tmp_path / "missing.spice")]) == 1
+    table = tmp_path / "ports"
+    table.write_text("pair\n")
+    assert netcheck.main(["netcheck", "--ports", str(table), str(PAIR)]) == 1
+    assert netcheck.main(["netcheck", "--ports", str(PAIR)]) == 2

@@ -9,7 +9,7 @@
 .temp 27
 .param vdd=3.3
 
-.include ../../../cells/bias.spice
+.include ../../../build/netlist/bias.spice
 
 * supplies and range
 VDD   vdd  0   {vdd}

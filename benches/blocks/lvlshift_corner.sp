@@ -9,7 +9,7 @@
 .temp -40
 .param vdd=3.6 vddl=1.08
 
-.include ../../../cells/lvlshift.spice
+.include ../../../build/netlist/lvlshift.spice
 
 .option method=gear reltol=1e-4
 

@@ -9,8 +9,8 @@
 .temp 27
 .param vdd=3.3
 
-.include ../../../cells/rbank_in.spice
-.include ../../../cells/rbank_r2.spice
+.include ../../../build/netlist/rbank_in.spice
+.include ../../../build/netlist/rbank_r2.spice
 
 * supplies and range
 VDD   vdd  0   {vdd}

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* rbank_in.spice    input resistor, 1.94 k or 11.1 k
+* rbank_in.spice    expected netlist of the input resistor bank
 * ---------------------------------------------------------------------------
 .subckt rbank_in A B RNG_H RNG_HB VDD VSS
 

@@ -152,7 +152,7 @@ A 1 V step disturbed the servo in both ranges. The step was reproduced by servo_
 2. Current into INN. The current through INN was -160 nA to -175 nA from 1 us to 10 us after the step, which is 1.8 mV to 1.9 mV across 11.1 kOhm. The 14 pF of each sense low-pass charged from n1 through 5.6 MOhm with a time constant near 80 us. In the 10 MHz range the same current gave 0.35 mV across 1.94 kOhm. This is the kick path. It is linear, so a longer servo time constant did not help.
 3. Differential capacitor. Replacing the grounded capacitors by two anti-parallel cap_cmim between the filtered nodes left -163 nA, because the input pairs' gates and the resistor's far end still carry about 4.7 pF of CM capacitance per node (measured by ac at 100 Hz from 0.3 V to 3.0 V, 4.6 pF to 5.0 pF). The CM charge of that capacitance must still come through XRN, so the capacitor between the nodes only slows the differential pole.
 4. Wells of the input pairs on their tails. With the p pair's well on tail_p, the CM capacitance fell to 2.6 pF near mid window but rose to 6.0 pF at 3.0 V, where the idle p pair accumulates. It was not kept.
-5. Larger series resistor. The charge drawn from n1 is set by the CM capacitance, so the error equals Rin times that charge spread over the node's time constant. A 22.7 MOhm rhigh gave 0.46 mV 2 us after the step, but tools/spice2sch.py does not place rhigh, and its temperature coefficient cost 2 degrees of phase margin at ss_cold. The cell uses 21 MOhm of rppd with no capacitor. The loop's phase margin at ss_cold in the 10 MHz range is 49 deg with it and 44 deg with 26 MOhm.
+5. Larger series resistor. The charge drawn from n1 is set by the CM capacitance, so the error equals Rin times that charge spread over the node's time constant. A 22.7 MOhm rhigh gave 0.46 mV 2 us after the step, but the schematic generator of that time did not place rhigh, and its temperature coefficient cost 2 degrees of phase margin at ss_cold. The cell uses 21 MOhm of rppd with no capacitor. The loop's phase margin at ss_cold in the 10 MHz range is 49 deg with it and 44 deg with 26 MOhm.
 6. Series rppd in two devices. Splitting XRN into a 10-segment and a 30-segment device kept the INN capacitance at 0.52 pF but left 1.64 mV 2 us after the step, because the middle node's capacitance charges through the first 5.6 MOhm. It was not kept.
 
 The figures of servo_step at each corner are listed in the following table. The error is the output of the stand-in against its settled value, read 1 us and 10 us after the step in the 10 MHz range and 3 us and 30 us after it in the 1 MHz range. The steps run from 1.3 V to 0.3 V and from VDD - 1.3 V to VDD - 0.3 V.
