@@ -100,7 +100,7 @@ The two spectra agree within 1.1 % from 1 kHz to 10 MHz, and within 0.5 % from 2
 
 ## 6 Planted fault
 
-The fault tests/faults/ccii_zpair_narrow.patch sizes the replica output devices of Z at three quarters of the X pair (288 µm with 24 fingers and 96 µm with 12 fingers) in cells/ccii.spice, cells/ccii.sch and layout/ccii.tcl alike. Its [[fault]] entry remakes the ccii netlist, GDS and extraction, and expects spec:cutoff_10m_typ to fail. In `signoff run signoff/aafilter.toml --only faults` the patched copy built, extracted clean and read 8.98 MHz to 9.06 MHz for ac.fc10_mhz at tt, against 9.5 MHz to 10.5 MHz. That run was stopped during its clean reference run, which runs every row at every corner, so the existing noise fault and the clean reference were not finished there.
+The fault tests/faults/ccii_zpair_narrow.patch sizes the replica output devices of Z at three quarters of the X pair (288 µm with 24 fingers and 96 µm with 12 fingers) in the drawn schematic cells/ccii.sch and layout/ccii.tcl alike. Its [[fault]] entry remakes the ccii netlist, GDS and extraction, and expects spec:cutoff_10m_typ to fail. In `signoff run signoff/aafilter.toml --only faults` the patched copy built, extracted clean and read 8.98 MHz to 9.06 MHz for ac.fc10_mhz at tt, against 9.5 MHz to 10.5 MHz. That run was stopped during its clean reference run, which runs every row at every corner, so the existing noise fault and the clean reference were not finished there.
 
 The model bench on a patched copy (`signoff sim signoff/aafilter.toml model --corner tt`) moved as listed below, and still followed the transistors within 0.024 %.
 
