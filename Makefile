@@ -2,7 +2,7 @@
 # Makefile    netlists, benches and sign-off of the ADC input filter
 # ---------------------------------------------------------------------------
 
-CELLS    := ccii servo bias lvlshift rbank_in rbank_r2 cbank
+CELLS    := ccii servo bias bias_ok lvlshift rbank_in rbank_r2 cbank
 BANKS    := rbank_in rbank_r2 cbank
 CONFIG   := signoff/aafilter.toml
 CONFIGS  := signoff/aafilter.toml signoff/ccii.toml

@@ -11,8 +11,10 @@ C {iopin.sym} 1120 140 0 0 {name=p2 lab=IB1}
 C {iopin.sym} 1680 140 0 0 {name=p3 lab=IB2}
 C {iopin.sym} 2240 140 0 0 {name=p4 lab=IB3}
 C {iopin.sym} 2800 140 0 0 {name=p5 lab=IBS}
-C {iopin.sym} -240 -370 0 1 {name=p6 lab=VDD}
-C {iopin.sym} -240 -340 0 1 {name=p7 lab=VSS}
+C {iopin.sym} -240 -460 0 1 {name=p6 lab=NR}
+C {iopin.sym} -240 -430 0 1 {name=p7 lab=PG}
+C {iopin.sym} -240 -370 0 1 {name=p8 lab=VDD}
+C {iopin.sym} -240 -340 0 1 {name=p9 lab=VSS}
 T {reference} -60 360 0 0 0.3 0.3 {}
 T {stacked so the cascode gate sits on IREF} -60 390 0 0 0.2 0.2 {}
 N -240 40 -120 40 {}

@@ -69,7 +69,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - READY rises while the filter is unbiased.
      - Moderate
      - BIAS_OK holds range_ctrl in reset, and the level shifter comes up in the 1 MHz range without VDDL.
-     - Block run lvlshift_corner (power-up with VDDL at 0 V). BIAS_OK and range_ctrl are not built yet.
+     - Block runs lvlshift_corner (power-up with VDDL at 0 V) and bias_ok (VDD trips 2.608 V to 2.896 V rising and 2.589 V to 2.876 V falling over the corners, IREF threshold 4.0 uA to 6.7 uA, BIAS_OK low without IREF, VDD or VDDL), and the logic bench (BIAS_OK low holds reset). Open: the bias_ok cell is not placed in the filter yet, and the power-up bench is not built (doc/notes/bias.md, section 4).
    * - 11
      - The level shifter's worst case lies between the corners.
      - Moderate

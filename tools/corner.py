@@ -29,7 +29,7 @@ CORNERS = {
     "ff_hot_pwc":  ("ff", 85,  3.6, 1.32, "wcs"),
 }
 
-CELLS = ["ccii", "servo", "bias", "lvlshift", "rbank_in", "rbank_r2", "cbank"]
+CELLS = ["ccii", "servo", "bias", "bias_ok", "lvlshift", "rbank_in", "rbank_r2", "cbank"]
 
 
 def header(name, mismatch=False, vdd=None, use=(), seed=None):

@@ -10,7 +10,7 @@
 
 * range control
 xlevel    RANGE RNG_H RNG_HB VDDL VDD VSS lvlshift
-xbias     IREF RNG_HB IB1 IB2 IB3 IBS VDD VSS bias
+xbias     IREF RNG_HB IB1 IB2 IB3 IBS NR PG VDD VSS bias
 
 * input follower, Rin and C1
 xccii1    IN X1 XS1 X1 IB1 VDD VSS ccii

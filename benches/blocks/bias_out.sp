@@ -27,7 +27,7 @@ VO2   o2   0   0.9
 VO3   o3   0   0.9
 VOS   os   0   0.9
 
-X1    iref rhb o1 o2 o3 os vdd 0 bias
+X1    iref rhb o1 o2 o3 os nr pg vdd 0 bias
 
 .control
 set num_threads=1
