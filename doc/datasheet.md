@@ -24,7 +24,7 @@ CCII1 follows IN at X1 and drives the section through Rin. CCII2 drives C1' from
 
  RANGE_SEL --[range_ctrl]-- RANGE --[lvlshift]-- RNG_H, RNG_HB --> banks, bias
                       +---- READY
- IREF  --[bias]------ IB1..IB3 (20 uA or 5 uA), IBS (5 uA or 1.25 uA), BIAS_OK --> range_ctrl
+ IREF  --[bias]------ IB1..IB3 (20 uA or 5 uA), IBS (5 uA or 1.25 uA)
 ```
 
 ## 3 Pins
@@ -39,10 +39,10 @@ The analog top level, aafilter, and the range logic, range_ctrl, have the pins l
 | IN        | aafilter   | input     | 0 V to VDD       | Filter input, linear from 0.3 V to VDD - 0.3 V     |
 | OUT       | aafilter   | output    | 0 V to VDD       | Buffered output into 5 pF                          |
 | IREF      | aafilter   | input     | 10 uA            | Reference current into the IP                      |
-| BIAS_OK   | aafilter   | output    | VDDL logic       | High while IREF is present and VDD is above 2.7 V  |
 | RANGE     | aafilter   | input     | VDDL logic       | Applied range from range_ctrl, 1 selects 10 MHz    |
 | CLK       | range_ctrl | input     | VDDL logic       | Clock, 50 MHz at most                              |
 | RST_N     | range_ctrl | input     | VDDL logic       | Reset, active low                                  |
+| BIAS_OK   | range_ctrl | input     | VDDL logic       | High while the filter is biased, low holds reset   |
 | RANGE_SEL | range_ctrl | input     | VDDL logic       | Requested range, asynchronous, 1 selects 10 MHz    |
 | READY     | range_ctrl | output    | VDDL logic       | High once OUT has settled after the last change    |
 
@@ -68,7 +68,7 @@ Every row of the specification and of the project's own configuration is listed 
 
 ## 6 Range switching and READY
 
-A range change moves the bias, the resistor taps and the capacitor units at once. range_ctrl synchronises RANGE_SEL with two flip-flops and applies it as RANGE. READY falls as soon as RANGE_SEL differs from RANGE and rises 1,800,000 clocks after the last applied change or the release of reset, 36 ms at the fastest CLK of 50 MHz. BIAS_OK low holds range_ctrl in reset, with RANGE in the 1 MHz range.
+A range change moves the bias, the resistor taps and the capacitor units at once. range_ctrl synchronises RANGE_SEL with two flip-flops and applies it as RANGE. READY falls as soon as RANGE_SEL differs from RANGE and rises 1,800,000 clocks after the last applied change or the release of reset, 36 ms at the fastest CLK of 50 MHz. BIAS_OK low holds range_ctrl in reset, with RANGE in the 1 MHz range. The detector that makes BIAS_OK from IREF and VDD is designed as the cell bias_ok, with VDD trips of 2.608 V to 2.896 V rising and 2.589 V to 2.876 V falling over the corners (block run benches/blocks/bias_ok.sp, schematic), but it is not placed in the filter yet.
 
 The count covers the slowest recovery measured on the offset run's worst mismatch sample, which is listed below with the other recoveries (record benches/records/recovery.sp, whole filter with the extracted ccii, sample 20, VDD - 0.3 V).
 
