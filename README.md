@@ -59,7 +59,7 @@ Two commands do all the work. `make sim` netlists the cells, builds the drawn cc
 
 The project needs these tools on the PATH: ngspice 45, xschem, Magic, GNU make, patch, the system's Python 3 (/usr/bin/python3) with Debian's python3-numpy, python3-scipy, python3-pytest and python3-venv packages, a Python with the klayout module in `$PYTHON_EXE` (default /opt/eda/bin/python3), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the sign-off command of this machine. The system Python refuses `pip install` (PEP 668), so the Makefile builds a virtual environment under build/venv on that interpreter with its system packages, and puts it first on the PATH of every recipe. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
-The block runs (`make blocks`) simulate single cells, and the whole filter for the overload case, at the corners each deck names, in their own folders under build/blocks. They are records, not locked rows. `make records` runs the longer records outside CI: settle10 and settle1 on five mismatch seeds, and each block's shortest run at the crossings of process, supply and passives.
+The block runs (`make blocks`) simulate single cells, and the whole filter for the overload case, at the corners each deck names, in their own folders under build/blocks. They are records, not locked rows. `make records` runs the longer records outside CI: settle10 and settle1 on five mismatch seeds, each block's shortest run at the crossings of process, supply and passives, and the servo's recovery on the offset run's worst sample that sizes READY's count (`make recovery`). tools/seed_run.sh runs any filter bench on one of the sign-off's mismatch samples at one corner. `make plots` redraws the datasheet curves from their record at the five corners, and `make datasheet` rewrites the characteristics tables of this file and doc/datasheet.md from the last `signoff run` of the filter. Benches with a Python post command or a Python command (thd, model) need the project's Python first on the PATH, which every make target gives them.
 
 The model of the filter (model/, doc/notes/model.md) takes each conveyor's port responses and noise from block runs of the extracted ccii, and the rest of the filter from a block run of the top level without its conveyors, at the same corner. Its bench, `signoff sim signoff/aafilter.toml model --corner tt`, also runs the whole filter's ac and prints the model cutoff against the transistor cutoff for both ranges and three levels. `make model-records` runs the model's longer records at tt, one step after another under build/model/records (THD against amplitude and frequency from the model, transistor THD at five points beside it, and the output noise spectrum against .noise), and redraws doc/model_thd.png and doc/model_noise.png, which are model output. It took 11 minutes on two cores, and the steps can be rerun alone (`make model-run`, `model-levels`, `model-thd`, `model-check`, `model-noise`, `model-plots`). The model needs scipy and matplotlib beside numpy.
 
