@@ -2,7 +2,7 @@
 
 The aafilter is a unity-gain second-order Butterworth low-pass for the input of a SAR ADC on IHP SG13G2. It takes a rail-to-rail input, has a cutoff of 10 MHz or 1 MHz selected by one logic pin, and buffers its output into the SAR's 5 pF sampling capacitor. It runs from 3.0 V to 3.6 V and from -40 C to 85 C on the 3.3 V sg13_hv devices. The section is a Sallen-Key low-pass built from three identical second-generation current conveyors (CCII+), the kit's rppd resistors and grounded cap_cmim capacitors, so every signal node sits near the input voltage. A slow DC servo holds the DC current in Rin at zero, which removes the quiescent Z error of CCII2.
 
-The filter is in transistors, with its conveyors drawn and extracted. At every corner it meets its cutoff, DC gain, THD, 1 MHz settling, noise, rejection and phase margin rows, in both ranges where the specification asks for both (THD and noise are specified in the 10 MHz range only). The 10 MHz offset rows and the typical supply rows are met. Settling in the 10 MHz range at the slow corners, the 1 MHz offset rows, the gain margin at ff_cold and the parts that come later stand in the pending list (section 5).
+The filter is in transistors, with its conveyors drawn and extracted. At every corner it meets its cutoff, DC gain, THD, 1 MHz settling, noise, rejection and phase margin rows, in both ranges where the specification asks for both (THD and noise are specified in the 10 MHz range only). The 10 MHz offset rows and the typical supply rows are met. The Python model matches the transistors' cutoff within 0.1 %, and range_ctrl meets its bench, reset, slack and violation rows through the stock flow. Settling in the 10 MHz range at the slow corners, the 1 MHz offset rows, the gain margin at ff_cold and BIAS_OK in the filter stand in the pending list (section 5).
 
 ## 1 Block diagram
 
@@ -55,7 +55,7 @@ The drawn ccii (doc/ccii_layout.png, 81.1 um by 280.3 um) is clean in the kit's 
 
 ## 4 Set-up
 
-Two commands do all the work. `make sim` netlists the cells, builds the drawn ccii and its extraction, and runs every bench of signoff/aafilter.toml at the typical corner through `signoff sim`, on all cores. Each bench prints its figures and each row its value against its limit. It ends with one summary of the rows, which marks those that signoff/pending holds, and its exit status is 0 when every row is met or pending, 1 when a row missed that is not pending, and 2 when a bench could not run or a row could not be read. It took 9.5 minutes with six benches at a time at this revision, where the stability deck is the longest bench. `make test` builds everything from source (netlists, the ccii GDS), runs the pytest tests, and then runs the block runs alongside `signoff run` on signoff/aafilter.toml and signoff/ccii.toml. It prints the block runs' log once both have ended and repeats the two verdicts last. A run of `.ci/run` on a clean clone of this revision's circuits took 19 minutes on eight cores, of which the filter's sign-off took 18 minutes. `.ci/run` installs what it needs and calls `make test`.
+Two commands do all the work. `make sim` netlists the cells, builds the drawn ccii and its extraction, and runs every bench of signoff/aafilter.toml at the typical corner through `signoff sim`, on all cores. Each bench prints its figures and each row its value against its limit. It ends with one summary of the rows, which marks those that signoff/pending holds, and its exit status is 0 when every row is met or pending, 1 when a row missed that is not pending, and 2 when a bench could not run or a row could not be read. On a clean clone of this revision it took 9 minutes 27 seconds on eight cores (15 benches, 47 CPU minutes), where the stability and function decks are the longest, and it ended with 27 of 30 rows met and the 1 MHz offset rows missed and pending. `make test` builds everything from source (netlists, the ccii GDS), runs the pytest tests, and then runs the block runs alongside `signoff run` on signoff/aafilter.toml and signoff/ccii.toml. It prints the block runs' log once both have ended and repeats the two verdicts last. A run of `.ci/run` on a clean clone of this revision's circuits took 19 minutes on eight cores, of which the filter's sign-off took 18 minutes. `.ci/run` installs what it needs and calls `make test`.
 
 The project needs these tools on the PATH: ngspice 45, xschem, Magic, GNU make, patch, the system's Python 3 (/usr/bin/python3) with Debian's python3-numpy, python3-scipy, python3-pytest and python3-venv packages, a Python with the klayout module in `$PYTHON_EXE` (default /opt/eda/bin/python3), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the sign-off command of this machine. The system Python refuses `pip install` (PEP 668), so the Makefile builds a virtual environment under build/venv on that interpreter with its system packages, and puts it first on the PATH of every recipe. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 

@@ -39,3 +39,9 @@ The logic bench's filter model takes the same recovery: 99 mV that decays with 6
 ## 6 READY in the function bench
 
 The function bench drives RANGE from range_ctrl in d_cosim (Icarus). At the real count, the bench would need 1.8 million clock edges, each of which forces time steps in the whole filter. The bench therefore runs its clock at 1 kHz with a count of 36 cycles, built as build/cosim/range_ctrl_bench.vvp, so that READY rises 36 ms after the applied change exactly as at 50 MHz. The logic bench shows in Icarus that the default count of 1,800,000 cycles is what the RTL counts. Icarus runs once in an ngspice run, so the operating points that give the bench's final values come before the sequence and leave the logic out (`.if` on the bench parameter), and the range is forced through a 1 Ohm resistor in them.
+
+## 7 Problems met in the function bench and the recovery record
+
+The first function bench solved its final-value operating points before the sequence with the logic in place. The first analysis started Icarus, and every later one printed "This VVP simulation has already run and can not be reused" and ran without the logic, which signoff takes as an error, so the run gave no figure. The operating points now leave the logic out. With the clock at 10 kHz and two READY rises, the bench took 11.7 minutes at tt, so the clock went to 1 kHz and the sequence to one READY rise, after the change back that rejoins the held units, which gave 7.3 minutes.
+
+The first recovery record powered the filter up from 0 V with uic. ngspice stopped at about 18 us of the VDD ramp with "timestep too small" on IREF at ff_hot. A second form started from an operating point without IREF, which left the integrator wherever that solution put it, and gave 4 us, the integrator already near its final state. The record now starts case 1 from an operating point with the integrator held on vref by .ic, as its uncharged capacitors hold it through a ramp.
