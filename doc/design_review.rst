@@ -24,7 +24,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - Quiescent Z error of CCII2 through Rin gives 35 mV of offset at three sigma.
      - Serious
      - DC servo integrates the voltage across Rin into n1, Rin is the small resistor.
-     - offset bench, 30 samples, both ranges, three levels. The 10 MHz rows are met (-11.4 mV to +11.2 mV at three sigma at tt). Open: the 1 MHz rows miss (-25.9 mV to +30.7 mV), set by sample 20, whose CCII2 Z error lies beyond the servo's clamp (pending list).
+     - offset bench, 30 samples, both ranges, three levels. In the clean-clone sign-off run the 10 MHz rows are met (-11.7 mV to +11.2 mV at three sigma at tt). Open: the 1 MHz rows miss (-25.5 mV to +30.2 mV), set by sample 20, whose CCII2 Z error lies beyond the servo's clamp (pending list).
    * - 2
      - Z current noise of CCII2 through Rin exceeds the noise limit.
      - Serious

@@ -70,6 +70,8 @@ Seed 4 in the 1 MHz range reached its operating point only by the transient fall
 
 With the changes of section 2 and 100 GOhm shunts, the offset run at tt (the run of section 2) gave -11.4 mV to +11.2 mV at three sigma in the 10 MHz range, and -25.9 mV to +30.7 mV in the 1 MHz range. One sample sets the 1 MHz figure: sample 20 reads +37.6 mV, +38.9 mV and +49.6 mV at the three levels, and the other 29 lie within -8.4 mV to +8.3 mV. Its CCII2 pushes 10.9 uA of Z error into n1, beyond the servo's clamp of 7.5 uA. Two attempts raised the clamp in the 1 MHz range. The first met the rows, and both were taken back, because each broke the servo's loop time constant, output resistance or noise (doc/notes/servo.md, sections 20 and 21). The earlier clamp changes of 2 IB to 4 IB and 4 IB to 6 IB are recorded in doc/notes/servo.md, section 11. The rows stay in the pending list.
 
+The leaf cells are now netlisted from their drawn schematics, which list the servo's, bias's, level shifter's and banks' devices in another order than the SPICE sources did. ngspice draws each device's mismatch in the order in which it builds the circuit, so those cells' draws moved to other devices, while each cell's number of draws, and so the conveyors' draws, stayed the same. The clean-clone sign-off run of this revision gives -11.7 mV to +11.2 mV at three sigma in the 10 MHz range and -25.5 mV to +30.2 mV in the 1 MHz range. Sample 20 reads +36.9 mV, +38.1 mV and +48.8 mV at the three levels and the other 29 lie within -8.2 mV to +8.4 mV.
+
 ## 6 Loop breaks of the stability deck
 
 The first stability deck opened each conveyor loop at XS, and the servo loop at its sense input, with a 1 GH inductor that closes the loop at DC, and injected a 1 V signal through 1 F. In the 1 MHz range the whole filter with those breaks found no operating point at any corner, so the 1 MHz loops printed no figure. The inductors were replaced by 0 V sources, vinj1 to vinj4, in series with each loop, and each loop is measured twice: once with a voltage injected by its source, which gives Tv = -v(driver)/v(sense), and once with a current injected from ground into the driver node, which gives Ti from the source's current. The loop gain is (Tv Ti - 1)/(Tv + Ti + 2). On a loop of ideal elements with a known gain the expression gave that gain exactly. In the run of section 2 every loop printed its margins at all five corners: 51.6 degrees (ff_hot) to 101.9 degrees of phase margin, and 8.97 dB to 42.4 dB of gain margin. The gain margin misses 10 dB only at ff_cold in the 1 MHz range, on the loops of conveyors 1 and 3 (doc/notes/ccii.md, sections 12 to 14).
