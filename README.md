@@ -83,7 +83,7 @@ Settling is measured against a settled operating point at each final level, and 
 
 The overload block run (benches/blocks/overload.sp, whole filter with the extracted ccii) holds the input at a rail for 20 us and releases it to 0.3 V from that rail. At ss_cold and ff_hot OUT is back within 1 mV of its settled value after 0.30 us to 0.33 us in the 10 MHz range, and after 2.1 us (ff_hot) to 14.1 us (ss_cold) from VSS and 1.7 us to 1.8 us from VDD in the 1 MHz range. No block latched. The release from VSS at ss_cold misses the 3 us settle time that the plan asks of it; the crossings of process, supply and passives are in doc/notes/aafilter.md, section 8.
 
-The function bench drives RANGE from range_ctrl in d_cosim and switches the range twice: to the 10 MHz range with the input at 0.3 V, and back to the 1 MHz range after the input has crossed to VDD - 0.3 V, which rejoins capacitor units that still hold 0.3 V. It prints recover_us, the time until OUT is within 1 mV of its servo-settled value, and ready_error_mv, OUT against that value when READY rises. In `signoff sim signoff/aafilter.toml function --corner tt` the range-switch recoveries are 0.35 us and 1.95 us, and READY rises 36 ms after the change back with OUT 2e-6 mV from its settled value. The bench runs about 7 minutes at each corner, because it must simulate the whole count (doc/notes/range_ctrl.md, section 6).
+The function bench drives RANGE from range_ctrl in d_cosim and switches the range twice: to the 10 MHz range with the input at 0.3 V, and back to the 1 MHz range after the input has crossed to VDD - 0.3 V, which rejoins capacitor units that still hold 0.3 V. It prints recover_us, the time until OUT is within 1 mV of its servo-settled value, and ready_error_mv, OUT against that value when READY rises. In the clean-clone sign-off run the range-switch recoveries are 0.31 us to 0.42 us after the change to the 10 MHz range and 1.58 us to 2.29 us after the change back, over the five corners (0.35 us and 1.95 us at tt), and READY rises 36 ms after the change back with OUT within 2.3e-6 mV of its settled value at every corner (row ready_settled). The bench runs about 7 minutes at each corner, because it must simulate the whole count (doc/notes/range_ctrl.md, section 6).
 
 The drawn ccii (doc/ccii_layout.png, 81.1 um by 280.3 um) is clean in the kit's DRC deck and matches its schematic in LVS in `signoff run signoff/ccii.toml`. Its bandwidth row, the sign-off's ccii_bw bench on the extracted layout at the five corners, reads 24.2 MHz to 49.6 MHz against 60 MHz. Every filter bench simulates the extracted cell with its fingers joined by tools/merge_fingers.py.
 

@@ -112,7 +112,7 @@ The count covers the slowest recovery measured on the offset run's worst mismatc
 | Change from the 10 MHz range to the 1 MHz range | 1.8 us | 1.59 ms |
 | Change from the 1 MHz range to the 10 MHz range | 0.63 us | 28.6 ms |
 
-The last case at ss_cold starts from an integrator wound beyond the servo's clamp, because sample 20 needs more correction in the 1 MHz range than the clamp gives. On typical devices the function bench recovers within 1 mV 0.35 us after a change to the 10 MHz range and 1.95 us after a change back that rejoins capacitor units holding 0.3 V while the input sits at VDD - 0.3 V (`signoff sim signoff/aafilter.toml function --corner tt`). In that run and in the same bench on sample 20 at ss_cold and ff_hot (tools/seed_run.sh), OUT is within 0.0001 mV of its settled value when READY rises.
+The last case at ss_cold starts from an integrator wound beyond the servo's clamp, because sample 20 needs more correction in the 1 MHz range than the clamp gives. Without mismatch the function bench recovers within 1 mV 0.31 us to 0.42 us after a change to the 10 MHz range and 1.58 us to 2.29 us after a change back that rejoins capacitor units holding 0.3 V while the input sits at VDD - 0.3 V, over the five corners of the clean-clone sign-off run. In that run, and in the same bench on sample 20 at ss_cold and ff_hot (tools/seed_run.sh), OUT is within 0.0001 mV of its settled value when READY rises.
 
 ## 7 Overload recovery
 
@@ -130,6 +130,12 @@ The frequency and step responses of both ranges at the five corners come from th
 ![Frequency response](response.png)
 
 ![Step response](step.png)
+
+THD against amplitude at 100 kHz and the output noise spectrum come from the Python model at tt, built from block runs of the extracted ccii and the rest of the filter (`make model-records`, doc/notes/model.md), with the transistor points and the transistor .noise spectrum drawn beside them. At 2.4 Vpp the model gives -69.0 dB in the 10 MHz range and -61.8 dB in the 1 MHz range, against -69.0 dB and -60.0 dB on transistors. The integrated output noise is 164.5 uV from the model against 160.0 uV from .noise at VDD/2. The model misses the transistors' THD at 1 MHz and 2.4 Vpp in the 10 MHz range (-49.2 dB against -41.5 dB), where the input slope nears CCII1's slew rate.
+
+![THD against amplitude, model](model_thd.png)
+
+![Output noise spectrum, model](model_noise.png)
 
 ## 9 Layout
 
