@@ -159,26 +159,26 @@ The fastest CLK is 50 MHz, and the flow's clock period follows it (flow/constrai
 
 `make flow` runs flow/run.sh, the `flow` bench, which takes the RTL through the stock OpenROAD-flow-scripts on ihp-sg13g2 in build/flow. The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, early and late, and the report times the routed block at both with the flow's extraction. It prints `slack_ns`, the worst setup, hold, recovery or removal slack at either corner, and `violations`, the routing DRC and antenna violations of the final database. The planted fault tests/faults/ready_ungated.patch drives READY from the settled flag alone, so READY stays high for two clocks after RANGE_SEL moves.
 
-The figures below come from `signoff sim signoff/aafilter.toml logic flow --corner tt` on the RTL and its routed layout of this revision.
+The figures below come from the clean-clone sign-off run of this revision, on the RTL and its routed layout (the cell count from the flow's synthesis report of that run).
 
 | Figure                | Value      | Notes                                                                           |
 |-----------------------|------------|---------------------------------------------------------------------------------|
 | logic.failures        | 0          | 3 min 10 s in Icarus, most of it the full count                                 |
 | logic.unknown_outputs | 0          | 8 reset cases                                                                   |
-| flow.slack_ns         | 0.102 ns   | Hold at the fast corner, with setup at 14.9 ns at the slow corner               |
+| flow.slack_ns         | 0.108 ns   | Hold at the fast corner, with setup at 14.55 ns at the slow corner              |
 | flow.violations       | 0          | 0 routing DRC and 0 antenna violations                                          |
-| Routed block          |            | 24 flip-flops and 98 other cells, 2,214 um2 of cells in a 100 um by 100 um core |
-| Flow run time         | 1 min 41 s | flow/run.sh alone, NUM_CORES = 2                                                |
+| Synthesised block     |            | 27 flip-flops and 94 other cells, 2,292 um2 of cells in a 100 um by 100 um core |
+| Flow run time         | 1 min 55 s | flow/run.sh alone, NUM_CORES = 2                                                |
 
 benches/logic/run.sh on a copy with the fault applied gave failures = 1619. The routed netlist has not been simulated, because Icarus cannot read the kit's cell models (doc/notes/range_ctrl.md, section 4).
 
-For ngspice, `make cosim` builds build/cosim/range_ctrl.vvp with the default count and build/cosim/range_ctrl_50.vvp, and `make build/cosim/range_ctrl_N.vvp` builds any other count N, because Icarus fixes the parameter when it compiles. A deck loads it with `.model NAME d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/range_ctrl_N.vvp"] delay=0.18n`, with the inputs in the module's order (CLK, RST_N, RANGE_SEL, BIAS_OK) and the outputs RANGE and READY. The block run benches/blocks/range_ctrl_cosim.sp shows the bridges, whose edges and delays come from the kit's typical Liberty. Its figures at VDDL = 1.2 V, with the 50-cycle count, are listed below.
+For ngspice, `make cosim` builds build/cosim/range_ctrl.vvp with the default count and build/cosim/range_ctrl_50.vvp, and `make build/cosim/range_ctrl_N.vvp` builds any other count N, because Icarus fixes the parameter when it compiles. A deck loads it with `.model NAME d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/range_ctrl_N.vvp"] delay=0.18n`, with the inputs in the module's order (CLK, RST_N, RANGE_SEL, BIAS_OK) and the outputs RANGE and READY. The block run benches/blocks/range_ctrl_cosim.sp shows the bridges, whose edges and delays come from the kit's typical Liberty. Its figures at VDDL = 1.2 V, with the 50-cycle count, from the block runs of the clean-clone run of `.ci/run`, are listed below.
 
 | Figure          | Value    | Meaning                                                   |
 |-----------------|----------|-----------------------------------------------------------|
 | clk_to_range_ns | 0.295 ns | CLK to RANGE at VDDL/2, through the 1 kOhm source         |
 | range_delay_ns  | 45.3 ns  | RANGE_SEL to RANGE, two to three clocks                   |
-| ready_lead_ns   | 20.0 ns  | READY falls one clock before RANGE moves                  |
+| ready_lead_ns   | 45.0 ns  | READY falls with RANGE_SEL, before RANGE moves            |
 | ready_after_us  | 1.000 us | RANGE edge to READY, the full count                       |
 | back_after_us   | 1.000 us | Change back at half a count to READY, the count restarted |
 | powerup_us      | 1.025 us | BIAS_OK rising to READY, with the release synchroniser    |

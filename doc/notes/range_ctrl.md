@@ -16,7 +16,7 @@ The first bench run reported 12 failures in the first 40 ns, where every input w
 
 ## 3 Hold repair with a setup-sized uncertainty
 
-The first flow run applied the 0.2 ns clock uncertainty to hold as well. With HOLD_SLACK_MARGIN at 0.1 ns, the repair put 36 sg13g2_dlygate4sd3_1 cells on the counter's short paths, more than the 24 flip-flops. The constraints now give hold an uncertainty of 0.05 ns, because the propagated tree and the 5 % derate already cover the skew. The run then placed no delay cell, and the fast corner's hold slack is 0.102 ns.
+The first flow run applied the 0.2 ns clock uncertainty to hold as well. With HOLD_SLACK_MARGIN at 0.1 ns, the repair put 36 sg13g2_dlygate4sd3_1 cells on the counter's short paths, more than the 24 flip-flops. The constraints now give hold an uncertainty of 0.05 ns, because the propagated tree and the 5 % derate already cover the skew. The run then placed no delay cell, and the fast corner's hold slack was 0.102 ns, 0.108 ns with the present RTL in the clean-clone sign-off run.
 
 ## 4 Gate-level reset test not run
 
