@@ -125,7 +125,7 @@ An input held at a rail for 20 us does not latch any block. After the release to
 
 ## 8 Typical curves
 
-The frequency and step responses of both ranges at the five corners come from the record benches/records/response.sp (`make plots`, whole filter with the extracted ccii, input at VDD/2).
+The frequency and step responses of both ranges at the five corners come from the record benches/records/response.sp (`make plots`, whole filter with the extracted ccii). The ac runs at VDD/2 - 0.5 V, and the step goes from VDD/2 - 0.5 V to VDD/2 + 0.5 V. The 10 MHz range peaks by 0.16 dB to 0.23 dB and overshoots the 1 V step by 54 mV to 111 mV (66 mV at tt), and the 1 MHz range peaks by 0.03 dB at most and overshoots by 47 mV to 54 mV, against 43 mV for an ideal Butterworth section. The 10 MHz section's Q therefore lies above 0.707, because Rin and R2 sit below the plan's values for the conveyors' lag.
 
 ![Frequency response](response.png)
 
