@@ -38,7 +38,9 @@ The logic bench's filter model takes the same recovery: 99 mV that decays with 6
 
 ## 6 READY in the function bench
 
-The function bench drives RANGE from range_ctrl in d_cosim (Icarus). At the real count, the bench would need 1.8 million clock edges, each of which forces time steps in the whole filter. The bench therefore runs its clock at 1 kHz with a count of 36 cycles, built as build/cosim/range_ctrl_bench.vvp, so that READY rises 36 ms after the applied change exactly as at 50 MHz. The logic bench shows in Icarus that the default count of 1,800,000 cycles is what the RTL counts. Icarus runs once in an ngspice run, so the operating points that give the bench's final values come before the sequence and leave the logic out (`.if` on the bench parameter), and the range is forced through a 1 Ohm resistor in them.
+benches/function_ready.sp drives RANGE from range_ctrl in d_cosim (Icarus). At the real count, the bench would need 1.8 million clock edges, each of which forces time steps in the whole filter. The bench therefore runs its clock at 1 kHz with a count of 36 cycles, built as build/cosim/range_ctrl_bench.vvp, so that READY rises 36 ms after the applied change exactly as at 50 MHz. The logic bench shows in Icarus that the default count of 1,800,000 cycles is what the RTL counts. Icarus runs once in an ngspice run, so the operating points that give the bench's final values come before the sequence and leave the logic out (`.if` on the bench parameter), and the range is forced through a 1 Ohm resistor in them.
+
+It was the sign-off's function bench in two clean-clone runs of `.ci/run`, which met OUT within 1 mV when READY rose at every corner (2.3e-6 mV worst). In a third clean-clone run, in the machine's usual environment, its runs at ss_cold and ff_hot stopped after the first operating point of the sequence: both of ngspice's threads, its own and the one that runs Icarus, waited on a futex with no CPU time, while the other three corners finished. The cause is not found. One suspect is that the deck's default parameters place the d_cosim instance in the first circuit that ngspice loads, before the operating points that leave it out, so two instances are made in one run. Until the hang is understood, the sign-off's function bench drives RANGE from a source as before, and this deck runs as a record (tools/seed_run.sh function_ready SEED CORNER).
 
 ## 7 Problems met in the function bench and the recovery record
 
