@@ -88,7 +88,7 @@ The drawn ccii (doc/ccii_layout.png, 81.1 um by 280.3 um) is clean in the kit's 
 
 ## 4 Set-up
 
-Two commands do all the work. `make sim` netlists the cells, builds the drawn ccii and its extraction, and runs every bench of signoff/aafilter.toml at the typical corner through `signoff sim`, on all cores. Each bench prints its figures and each row its value against its limit. It ends with one summary of the rows, which marks those that signoff/pending holds, and its exit status is 0 when every row is met or pending, 1 when a row missed that is not pending, and 2 when a bench could not run or a row could not be read. On a clean clone of this revision it took 9 minutes 27 seconds on eight cores (15 benches, 47 CPU minutes), where the stability and function decks are the longest, and it ended with 27 of 30 rows met and the 1 MHz offset rows missed and pending. That run's function bench was the form with range_ctrl, now benches/function_ready.sp, and its thirtieth row, OUT within 1 mV when READY rises, left with it. `make test` builds everything from source (netlists, the ccii GDS), runs the pytest tests, and then runs the block runs alongside `signoff run` on signoff/aafilter.toml and signoff/ccii.toml. It prints the block runs' log once both have ended and repeats the two verdicts last. A run of `.ci/run` on a clean clone of this revision, as `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) CI=true bash .ci/run`, took 27 minutes 50 seconds on eight cores (178 CPU minutes), of which the filter's rows took 24 minutes and its three planted faults 3 minutes, and it ended SIGNOFF OPEN for both configurations. `.ci/run` installs what it needs and calls `make test`.
+Two commands do all the work. `make sim` netlists the cells, builds the drawn ccii and its extraction, and runs every bench of signoff/aafilter.toml at the typical corner through `signoff sim`, on all cores. Each bench prints its figures and each row its value against its limit. It ends with one summary of the rows, which marks those that signoff/pending holds, and its exit status is 0 when every row is met or pending, 1 when a row missed that is not pending, and 2 when a bench could not run or a row could not be read. On a clean clone of this revision it took 9 minutes 27 seconds on eight cores (15 benches, 47 CPU minutes), where the stability and function decks are the longest, and it ended with 27 of 30 rows met and the 1 MHz offset rows missed and pending. That run's function bench was the form with range_ctrl, now benches/function_ready.sp, and its thirtieth row, OUT within 1 mV when READY rises, left with it. `make test` builds everything from source (netlists, the ccii GDS), runs the pytest tests, and then runs the block runs alongside `signoff run` on signoff/aafilter.toml and signoff/ccii.toml. It prints the block runs' log once both have ended and repeats the two verdicts last. A run of `.ci/run` on a clean clone of this revision, as `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) CI=true bash .ci/run`, took 27 minutes 50 seconds on eight cores (178 CPU minutes), of which the filter's rows took 24 minutes and its three planted faults 3 minutes, and it ended SIGNOFF OPEN for both configurations. With the function bench driving RANGE from a source, as now, the same run took 25 minutes 27 seconds and ended the same way. `.ci/run` installs what it needs and calls `make test`.
 
 The project needs these tools on the PATH: ngspice 45, xschem, Magic, GNU make, patch, the system's Python 3 (/usr/bin/python3) with Debian's python3-numpy, python3-scipy, python3-pytest and python3-venv packages, a Python with the klayout module in `$PYTHON_EXE` (default /opt/eda/bin/python3), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and `signoff`, the sign-off command of this machine. The system Python refuses `pip install` (PEP 668), so the Makefile builds a virtual environment under build/venv on that interpreter with its system packages, and puts it first on the PATH of every recipe. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
