@@ -1,12 +1,13 @@
 idd bench of the ADC input filter
 * ---------------------------------------------------------------------------
-* idd.sp    mean supply current of both ranges
+* idd.sp    mean supply current at three input levels
 * ---------------------------------------------------------------------------
 
 .include $ROOT/top/aafilter.spice
 
 * bench settings, fast = 1 for the 10 MHz range
-.param fast = 1
+.param fast   = 1
+.param vin_dc = {vdd/2}
 
 * supplies and reference
 vvdd   vdd   0     {vdd}
@@ -20,7 +21,7 @@ vrange rsel  0     {fast*vddl}
 rrange rsel  range 1k
 
 * input
-vin    src   0     {vdd/2}
+vin    src   0     {vin_dc}
 rin    src   in    50
 
 * device under test
@@ -28,11 +29,11 @@ xdut   in out range iref vdd vddl 0 aafilter
 cload  out   0     5p
 
 * node sets at the input level help Newton iteration in the 1 MHz range
-.nodeset v(xdut.x1)={vdd/2}
-.nodeset v(xdut.n1)={vdd/2}
-.nodeset v(xdut.xcore.n2)={vdd/2}
-.nodeset v(xdut.x2)={vdd/2}
-.nodeset v(out)={vdd/2}
+.nodeset v(xdut.x1)={vin_dc}
+.nodeset v(xdut.n1)={vin_dc}
+.nodeset v(xdut.xcore.n2)={vin_dc}
+.nodeset v(xdut.x2)={vin_dc}
+.nodeset v(out)={vin_dc}
 
 .option method=gear reltol=1e-4
 
@@ -40,23 +41,46 @@ cload  out   0     5p
 set num_threads=1
 save vvdd#branch vvddl#branch
 
+* The worst level is the locked figure. The input pairs hand over near
+* 2 V, so the upper edge of the window draws more than mid-supply.
 foreach sel 1 0
-  alterparam fast = $sel
-  reset
+  if $sel eq 1
+    set prefix = idd10
+  else
+    set prefix = idd1
+  end
+  set worst = 0
+  foreach code 0 1 2
+    alterparam fast = $sel
+    reset
+    let supply = @vvdd[dc]
+    set name = mid
+    let level = supply/2
+    if $code = 0
+      set name = low
+      let level = 0.3
+    end
+    if $code = 2
+      set name = high
+      let level = supply - 0.3
+    end
+    alterparam vin_dc = $&level
+    reset
 
 * settle 2 us, then average over 2 us
-  tran 1n 4u 2u
-  let supply = -(vvdd#branch + vvddl#branch)
-  let charge = integ(supply)
-  let count  = length(time)
-  let span   = time[$&count - 1] - time[0]
-  let idd    = charge[$&count - 1]/span*1e3
-  if $sel eq 1
-    echo "idd10_ma = $&idd"
-  else
-    echo "idd1_ma = $&idd"
+    tran 1n 4u 2u
+    let total  = -(vvdd#branch + vvddl#branch)
+    let charge = integ(total)
+    let count  = length(time)
+    let span   = time[$&count - 1] - time[0]
+    let idd    = charge[$&count - 1]/span*1e3
+    echo "{$prefix}_{$name}_ma = $&idd"
+    if idd > $worst
+      set worst = "$&idd"
+    end
+    destroy all
   end
-  destroy all
+  echo "{$prefix}_ma = $worst"
 end
 .endc
 
