@@ -245,25 +245,23 @@ N 2640 -300 2640 -240 {}
 C {lab_pin.sym} 2640 -240 0 0 {name=l46 lab=SWB}
 N 2680 -270 2680 -220 {}
 C {lab_pin.sym} 2680 -220 0 1 {name=l47 lab=SWD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3020 -180 0 1 {name=MSD l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {long mirrors hold the
-idle current at the handover} 2950 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3020 -180 0 1 {name=MSD l=2u w=5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {diode of the sensed sixth} 2950 -100 0 0 0.2 0.2 {}
 N 3000 -180 3000 -150 {}
 N 3000 -150 3000 -130 {}
 C {lab_pin.sym} 3000 -130 0 0 {name=l48 lab=VSS}
 N 3000 -210 3000 -240 {}
 N 3000 -240 3000 -260 {}
-C {lab_pin.sym} 3000 -260 0 1 {name=l49 lab=SWD}
+C {lab_pin.sym} 3000 -260 0 1 {name=l49 lab=SWN}
 N 3040 -180 3040 -240 {}
 N 3040 -240 3000 -240 {}
 N 3040 -180 3080 -180 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 -180 0 0 {name=MSC l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {diverted tail returns
-to the folds} 3130 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 -180 0 0 {name=MSC l=2u w=1.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {a quarter of MSD} 3130 -100 0 0 0.2 0.2 {}
 N 3120 -180 3120 -150 {}
 N 3120 -150 3120 -130 {}
 C {lab_pin.sym} 3120 -130 0 0 {name=l50 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -360 0 0 {name=MSP l=4u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -360 0 0 {name=MSP l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3120 -360 3120 -390 {}
 N 3120 -390 3120 -410 {}
 C {lab_pin.sym} 3120 -410 0 0 {name=l51 lab=VDD}
@@ -272,20 +270,66 @@ N 3080 -300 3120 -300 {}
 N 3120 -330 3120 -300 {}
 N 3120 -300 3120 -210 {}
 C {lab_wire.sym} 3120 -250 0 0 {name=l52 lab=SWP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3080 160 0 0 {name=MSL l=4u w=19.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {2 % short of half,
-trims out the mirror error} 3110 195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3080 160 0 0 {name=MSL l=4u w=9.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {twice MSP less 5 %, returns
+the sensed sixth so the
+idle current stays flat} 3110 195 0 0 0.2 0.2 {}
 N 3100 160 3100 130 {}
 N 3100 130 3100 110 {}
 C {lab_pin.sym} 3100 110 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 3060 160 0 0 {name=l54 lab=SWP}
 N 3100 190 3100 250 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3580 160 0 0 {name=MSR l=4u w=19.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3580 160 0 0 {name=MSR l=4u w=9.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3600 160 3600 130 {}
 N 3600 130 3600 110 {}
 C {lab_pin.sym} 3600 110 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 3560 160 0 0 {name=l56 lab=SWP}
 N 3600 190 3600 270 {}
+T {diverted tail split} 2540 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -60 0 0 {name=MSXL l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2620 -90 2620 -110 {}
+C {lab_pin.sym} 2620 -110 0 1 {name=l114 lab=SWD}
+N 2620 -30 2620 -10 {}
+N 2620 -60 2660 -60 {}
+C {lab_pin.sym} 2660 -60 0 1 {name=l117 lab=VDD}
+C {lab_pin.sym} 2620 -10 0 1 {name=l115 lab=FNL}
+N 2580 -60 2560 -60 {}
+C {lab_pin.sym} 2560 -60 0 0 {name=l116 lab=VSS}
+T {straight into the folds,
+4 um long for matching} 2630 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 110 0 0 {name=MSXR l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2620 80 2620 60 {}
+C {lab_pin.sym} 2620 60 0 1 {name=l117 lab=SWD}
+N 2620 140 2620 160 {}
+N 2620 110 2660 110 {}
+C {lab_pin.sym} 2660 110 0 1 {name=l120 lab=VDD}
+C {lab_pin.sym} 2620 160 0 1 {name=l118 lab=FNR}
+N 2580 110 2560 110 {}
+C {lab_pin.sym} 2560 110 0 0 {name=l119 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -60 0 0 {name=MSXD l=4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2780 -90 2780 -110 {}
+C {lab_pin.sym} 2780 -110 0 1 {name=l120 lab=SWD}
+N 2780 -30 2780 -10 {}
+N 2780 -60 2820 -60 {}
+C {lab_pin.sym} 2820 -60 0 1 {name=l123 lab=VDD}
+C {lab_pin.sym} 2780 -10 0 1 {name=l121 lab=SWN}
+N 2740 -60 2720 -60 {}
+C {lab_pin.sym} 2720 -60 0 0 {name=l122 lab=VSS}
+T {a sixth of the split,
+enough to turn the
+n tail on in time} 2790 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2760 110 0 0 {name=MSK l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2780 110 2780 80 {}
+N 2780 80 2780 60 {}
+C {lab_pin.sym} 2780 60 0 1 {name=l124 lab=VDD}
+N 2780 140 2780 160 {}
+C {lab_pin.sym} 2780 160 0 1 {name=l125 lab=SWD}
+N 2740 110 2720 110 {}
+C {lab_pin.sym} 2720 110 0 0 {name=l126 lab=PB}
+T {1 uA keeps the split
+conducting below the
+handover, otherwise SWD
+floats and Newton fails} 2790 120 0 0 0.2 0.2 {}
 T {n input pair} 2180 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 300 0 0 {name=MN1 l=0.8u w=48u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {38 um2 for offset} 2240 210 0 0 0.2 0.2 {}
@@ -300,14 +344,14 @@ N 2300 360 2480 360 {}
 N 2480 360 2480 330 {}
 N 2300 390 2300 360 {}
 C {lab_wire.sym} 2260 360 0 0 {name=l59 lab=TN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2280 420 0 0 {name=MNT l=4u w=18u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 420 0 0 {name=MNT l=2u w=27.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {n pair gets 0.9 of the tail,
 matches the p pair gm} 2040 445 0 0 0.2 0.2 {}
 N 2300 420 2300 450 {}
 N 2300 450 2300 470 {}
 C {lab_pin.sym} 2300 470 0 0 {name=l60 lab=VSS}
 N 2260 420 2220 420 {}
-C {lab_pin.sym} 2220 420 0 0 {name=l61 lab=SWD}
+C {lab_pin.sym} 2220 420 0 0 {name=l61 lab=SWN}
 N 2220 -270 2220 -150 {}
 N 2220 -150 2880 -150 {}
 N 2880 -150 2880 270 {}
@@ -374,8 +418,9 @@ N 3360 170 3400 170 {}
 C {lab_pin.sym} 3400 170 0 1 {name=l76 lab=NCB}
 N 3320 200 3320 250 {}
 N 3320 250 3320 280 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3340 310 0 1 {name=MN3 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {40 uA sinks} 3190 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3340 310 0 1 {name=MN3 l=2u w=20.3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {40 uA sinks, 1.5 % over
+to take MSK's share} 3190 330 0 0 0.2 0.2 {}
 N 3320 310 3320 340 {}
 N 3320 340 3320 360 {}
 C {lab_pin.sym} 3320 360 0 0 {name=l77 lab=VSS}
@@ -419,7 +464,7 @@ N 3780 170 3740 170 {}
 C {lab_pin.sym} 3740 170 0 0 {name=l89 lab=NCB}
 N 3820 200 3820 270 {}
 N 3820 270 3820 280 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3800 310 0 0 {name=MN4 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 310 0 0 {name=MN4 l=2u w=20.3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3820 310 3820 340 {}
 N 3820 340 3820 360 {}
 C {lab_pin.sym} 3820 360 0 0 {name=l90 lab=VSS}

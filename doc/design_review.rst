@@ -195,3 +195,23 @@ An earlier reading of the plan gave four more cases. They are numbered S1 to S4 
      - Serious
      - Force READY low while RANGE_SEL differs from the applied RANGE.
      - READY is gated by RANGE_SEL == RANGE and falls at once. The logic bench checks it a picosecond after every change of RANGE_SEL, and the planted fault ready_ungated (READY from the settled flag alone) is caught by row logic_bench.
+
+5 Found in the built filter
+===========================
+
+A reading of the supply bench against the input window gave one more finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 24 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Above the handover each conveyor drew three more tail currents, 1.709 mA and 0.500 mA at VDD - 0.3 V.
+     - Serious
+     - Split the diverted tail straight into the folds.
+     - idd bench at three input levels.

@@ -35,20 +35,24 @@ set devices {
     XMP1   pmos  FNR   Y     TP    VDD    120   0.5   12
     XMP2   pmos  FNL   XS    TP    VDD    120   0.5   12
     XMSW   pmos  SWD   SWB   TP    VDD    40    0.5   4
-    XMSD   nmos  SWD   SWD   VSS   VSS    20    4     1
-    XMNT   nmos  TN    SWD   VSS   VSS    18    4     1
-    XMSC   nmos  SWP   SWD   VSS   VSS    20    4     1
-    XMSP   pmos  SWP   SWP   VDD   VDD    40    4     2
-    XMSL   pmos  FNL   SWP   VDD   VDD    19.6  4     1
-    XMSR   pmos  FNR   SWP   VDD   VDD    19.6  4     1
+    XMSK   pmos  SWD   PB    VDD   VDD    2     2     1
+    XMSXL  pmos  FNL   VSS   SWD   VDD    20    4     4
+    XMSXR  pmos  FNR   VSS   SWD   VDD    20    4     4
+    XMSXD  pmos  SWN   VSS   SWD   VDD    8     4     2
+    XMSD   nmos  SWN   SWN   VSS   VSS    5     2     4
+    XMNT   nmos  TN    SWN   VSS   VSS    27.5  2     4
+    XMSC   nmos  SWP   SWN   VSS   VSS    1.25  2     1
+    XMSP   pmos  SWP   SWP   VDD   VDD    5     4     1
+    XMSL   pmos  FNL   SWP   VDD   VDD    9.5   4     2
+    XMSR   pmos  FNR   SWP   VDD   VDD    9.5   4     2
     XMN1   nmos  FPR   Y     TN    VSS    48    0.8   6
     XMN2   nmos  FPL   XS    TN    VSS    48    0.8   6
     XMP3   pmos  FPL   DLT   VDD   VDD    40    1     4
     XMP4   pmos  FPR   DLT   VDD   VDD    40    1     4
     XMPC3  pmos  DLT   PCB   FPL   VDD    20    0.5   2
     XMPC4  pmos  GP    PCB   FPR   VDD    20    0.5   2
-    XMN3   nmos  FNL   IB    VSS   VSS    20    2     2
-    XMN4   nmos  FNR   IB    VSS   VSS    20    2     2
+    XMN3   nmos  FNL   IB    VSS   VSS    20.3  2     2
+    XMN4   nmos  FNR   IB    VSS   VSS    20.3  2     2
     XMNC3  nmos  DLB   NCB   FNL   VSS    10    0.5   1
     XMNC4  nmos  GN    NCB   FNR   VSS    10    0.5   1
     XMFP   pmos  DLB   ABP   DLT   VDD    5     0.5   1
@@ -82,9 +86,10 @@ set rows {
     nbias   n  VSS  up    {MB1 MB2 MB6 MB14 MB19 MB8 MB5 MB12 MB13 MB18 MB21 MSD MNT MSC}
     nfold   n  VSS  up    {dummy MN1 MN2 MN2 MN1 MN1 MN2 MN2 MN1 MN1 MN2 MN2 MN1 dummy
                            dummy MN3 MN4 MN4 MN3 dummy MNC3 MNC4 MFN MABN RZN}
-    pfold   p  VDD  down  {dummy MP3 MP4 MP4 MP3 dummy MPC3 MPC4 MPT RZP}
+    pfold   p  VDD  down  {dummy MP3 MP4 MP4 MP3 dummy MPC3 MPC4 MPT RZP MSL MSP MSR}
     pinput  p  VDD  down  {MSW dummy MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 dummy MSW}
-    pbias   p  VDD  down  {MB3 MB4 MB7 MB11 MB17 MB20 MB22 MB15 MB16 MFP MABP MSL MSR MSP
+    psplit  p  VDD  down  {dummy MSXL MSXR MSXL MSXR MSXD MSXD MSXR MSXL MSXR MSXL dummy}
+    pbias   p  VDD  down  {MB3 MB4 MB7 MB11 MB17 MB20 MB22 MB15 MB16 MFP MABP MSK
                            MB9 |SWM MB10}
     nout    n  VSS  up    {dummy MNO MNZ MNZ MNO MNO MNZ MNZ MNO dummy}
     ncas    n  VSS  up    {dummy MNOC MNZC MNZC MNOC MNOC MNZC MNZC MNOC dummy}

@@ -96,13 +96,18 @@ foreach range 1 2
   echo "x_error_low_mv = $errlow"
   echo "x_error_high_mv = $&errhigh"
 
-* supply at VDD/2, IB included
+* supply at VDD/2 and at the top of the window, IB included
   alterparam level = $mid
   reset
   op
   let idd = -i(vvdd) * 1e3
-  echo "case range $range supply at $mid"
+  echo "case range $range supply at $mid and $top"
   echo "idd_ma = $&idd"
+  alterparam level = $top
+  reset
+  op
+  let idd = -i(vvdd) * 1e3
+  echo "idd_top_ma = $&idd"
 
 * Y pin capacitance at 1 MHz over the window
   set cys = ( )

@@ -1,15 +1,19 @@
 # ccii design notes
 
-The figures of sections 1 to 11 come from the block decks in benches/blocks, run by tools/block.sh on the netlist made from the schematic (no extracted layout). Sections 12 to 14 give whole-filter figures from `signoff sim` on the extracted cell, and each names its run. The 10 MHz range runs at IB = 20 µA and the 1 MHz range at IB = 5 µA.
+The figures of sections 1 to 11 come from the block decks in benches/blocks, run by tools/block.sh on the netlist made from the schematic (no extracted layout). Sections 12 to 15 give whole-filter figures from `signoff sim` on the extracted cell, and each names its run. The 10 MHz range runs at IB = 20 µA and the 1 MHz range at IB = 5 µA.
 
 ## 1 Design
 
-The conveyor is a two-stage Miller follower. A p pair and an n pair in parallel drive a folded summing stage, and a current switch moves the p tail into the n pair above the handover level. A floating class-AB control sets the gates GP and GN of a cascoded common-source pair at X, and an identical cascoded pair on the same gates forms Z. The main device sizes are listed below.
+The conveyor is a two-stage Miller follower. A p pair and an n pair in parallel drive a folded summing stage. Above the handover level a current switch (MSW) takes the p pair's tail, and a common-gate split passes five sixths of it straight into the fold sinks, where it stands in for the p pair's current. The last sixth sets the n pair's tail through the diode MSD, and a return mirror (MSC, MSP, MSL, MSR) brings that sixth back to the folds as well, so the fold branches carry the same current on either side of the handover. A floating class-AB control sets the gates GP and GN of a cascoded common-source pair at X, and an identical cascoded pair on the same gates forms Z. The main device sizes are listed below.
 
 | Device | Size | Purpose |
 |---|---|---|
 | MP1, MP2 | 120 µm / 0.5 µm, well on VDD | p pair, weak inversion, 41 µA tail |
 | MN1, MN2 | 48 µm / 0.8 µm | n pair, 0.9 of the tail |
+| MSW | 40 µm / 0.5 µm | tail switch, gate on the handover level SWB |
+| MSXL, MSXR, MSXD | 20 µm, 20 µm and 8 µm / 4 µm, gates on VSS | split of the diverted tail, five sixths into the folds, one sixth to MSD |
+| MSD, MNT | 5 µm and 27.5 µm / 2 µm | n pair's tail, 0.9 of the p tail at full handover |
+| MSK | 2 µm / 2 µm | 1 µA into the split below the handover (section 15) |
 | MPO, MPZ | 384 µm / 0.4 µm | output pmos, 137 µA idle, 2.0 mS at tt |
 | MNO, MNZ | 128 µm / 0.45 µm | output nmos, 137 µA idle, 2.2 mS at tt |
 | MPOC, MPZC | 576 µm / 0.8 µm | pmos cascodes |
@@ -37,7 +41,7 @@ The handover level first came from two nmos diodes. At ss_cold it rose to about 
 
 ## 6 Idle current stepped at the handover
 
-Below the handover the p pair feeds the fold sinks, and above it MSL and MSR return the diverted current. The two paths differ by the channel-length modulation of the return mirrors, and because the idle current of a translinear class-AB stage scales inversely with the branch current, an error in the return moved the idle current by a similar fraction. The return mirrors were lengthened to 4 µm and MSL and MSR trimmed to 19.6 µm. The idle current now stays within 0.7 % to 3.7 % over the window, against 1 %. The residue has opposite signs in the two ranges, so a width trim cannot remove it. A cascoded return mirror would.
+Below the handover the p pair feeds the fold sinks, and above it the split and the return mirror feed them. Because the idle current of a translinear class-AB stage scales inversely with the branch current, an error in what the folds receive above the handover moves the idle current by a similar fraction. The first cell returned the whole diverted tail through 4 µm mirrors (section 15). In the present cell five sixths pass through the split, whose current needs no mirror, and the return mirror carries only the sensed sixth, with MSL and MSR at twice MSP less 5 %. The ccii_dc block runs give an idle current spread over the window of 0.91 % and 0.95 % at tt, 0.65 % and 0.97 % at ss_cold and 3.30 % and 0.64 % at ff_hot (10 MHz and 1 MHz range), against 1 %. The residue of the return still has opposite signs in the two ranges: MSL and MSR at twice MSP left 3.5 % at ff_cold in the 1 MHz range, and at 1.8 times MSP 4.5 % at ff_hot_lv in the 10 MHz range (section 15), so a width trim cannot remove it.
 
 ## 7 Y capacitance of the idle p pair
 
@@ -57,25 +61,25 @@ The figures below are the worst case over the three input levels, 0.3 V, VDD/2 a
 
 | Figure | Deck | Target | tt 10 MHz | ss_cold 10 MHz | ff_hot 10 MHz | tt 1 MHz | ss_cold 1 MHz | ff_hot 1 MHz |
 |---|---|---|---|---|---|---|---|---|
-| Bandwidth into C1' (MHz) | ccii_bw | 60 and 6 or more | 30.9 to 32.3 | 32.3 to 43.4 | 29.3 to 33.2 | 10.0 to 11.0 | 10.8 to 13.2 | 9.9 to 10.2 |
-| Bandwidth change over the levels (%) | ccii_bw | as little as possible | 4.8 | 34.4 | 13.3 | 10.2 | 21.3 | 2.7 |
-| Peaking (dB) | ccii_bw | 1 or less | 0.31 | 0.16 | 0.50 | 0.81 | 0.73 | 1.11 |
-| Phase margin, all loads (deg) | ccii_loop | 60, limit 45 | 61.1 | 62.3 | 59.1 | 55.2 | 55.3 | 53.2 |
-| Gain margin, all loads (dB) | ccii_loop | 10 or more | 13.3 | 12.1 | 14.8 | 12.6 | 10.1 | 14.3 |
-| Y to X chord gain, lowest | ccii_dc | 0.9998 or more | 0.999996 | 0.999978 | 0.999991 | 0.999999 | 0.999977 | 0.999999 |
-| Z output resistance at 0.3 V / VDD − 0.3 V (MΩ) | ccii_zout | 0.92 and 4.6 | 0.13 / 0.20 | 0.31 / 0.52 | 0.06 / 0.09 | 0.82 / 0.69 | 1.17 / 1.37 | 0.55 / 0.37 |
-| Z output resistance at 0.2 V / VDD − 0.2 V (MΩ) | ccii_zout | saturated | 0.014 / 0.021 | 0.031 / 0.053 | 0.009 / 0.012 | 0.21 / 0.26 | 0.51 / 0.75 | 0.10 / 0.12 |
-| Z current gain at 10 kHz | ccii_zcopy | 1 within 1 % | 1.008 to 1.076 | 1.007 to 1.032 | 1.008 to 1.163 | 1.005 to 1.015 | 1.004 to 1.009 | 1.005 to 1.027 |
-| Z excess over C1' and Miller copies (fF) | ccii_zcopy | within 20 | 436 to 536 | 415 to 469 | 433 to 622 | 411 to 612 | 153 to 459 | 528 to 646 |
-| X error 0.2 V from each rail (mV) | ccii_dc | follows | 0.05 / −0.25 | 0.05 / −0.16 | 0.12 / −0.70 | 0.03 / −0.24 | 0.05 / −0.18 | 0.02 / −0.37 |
-| Idle current (µA) | ccii_dc | | 137 | 111 | 155 | 42 | 34 | 48 |
-| Idle current spread (%) | ccii_dc | 1 or less | 1.75 | 1.93 | 3.66 | 1.21 | 0.70 | 1.48 |
-| Y capacitance change (fF) | ccii_dc | 5 or less | 25.6 | 27.6 | 29.0 | 25.5 | 22.0 | 28.8 |
-| Offset at one sigma, 30 seeds (mV) | ccii_offset | 1.5 or less | 1.83 to 2.15 | 1.49 to 2.09 | 2.02 to 2.27 | 1.89 to 2.18 | 1.71 to 2.08 | 2.06 to 2.26 |
-| Supply at VDD/2, IB included (mA) | ccii_dc | 0.42 and 0.115 | 0.418 | 0.389 | 0.458 | 0.119 | 0.104 | 0.131 |
-| Input noise at 1 MHz (nV/√Hz) | ccii_noise | 10 or less | 13.6 | 10.3 | 15.5 | 23.2 | 18.7 | 27.0 |
+| Bandwidth into C1' (MHz) | ccii_bw | 60 and 6 or more | 31.4 to 33.9 | 32.0 to 41.6 | 30.7 to 34.6 | 10.3 to 11.3 | 10.9 to 13.1 | 10.2 to 10.7 |
+| Bandwidth change over the levels (%) | ccii_bw | as little as possible | 7.9 | 30.3 | 12.9 | 10.0 | 20.0 | 4.2 |
+| Peaking (dB) | ccii_bw | 1 or less | 0.31 | 0.11 | 0.54 | 0.84 | 0.64 | 1.23 |
+| Phase margin, all loads (deg) | ccii_loop | 60, limit 45 | 61.2 | 63.2 | 58.7 | 54.9 | 56.0 | 52.3 |
+| Gain margin, all loads (dB) | ccii_loop | 10 or more | 13.0 | 11.7 | 14.6 | 12.2 | 9.5 | 13.9 |
+| Y to X chord gain, lowest | ccii_dc | 0.9998 or more | 0.999993 | 0.999987 | 0.999994 | 0.999995 | 0.999984 | 0.999999 |
+| Z output resistance at 0.3 V / VDD − 0.3 V (MΩ) | ccii_zout | 0.92 and 4.6 | 0.13 / 0.20 | 0.31 / 0.51 | 0.06 / 0.09 | 0.82 / 0.69 | 1.17 / 1.36 | 0.54 / 0.38 |
+| Z output resistance at 0.2 V / VDD − 0.2 V (MΩ) | ccii_zout | saturated | 0.015 / 0.021 | 0.031 / 0.052 | 0.009 / 0.012 | 0.213 / 0.265 | 0.503 / 0.741 | 0.103 / 0.119 |
+| Z current gain at 10 kHz | ccii_zcopy | 1 within 1 % | 1.008 to 1.075 | 1.007 to 1.032 | 1.008 to 1.162 | 1.005 to 1.014 | 1.004 to 1.009 | 1.005 to 1.026 |
+| Z excess over C1' and Miller copies (fF) | ccii_zcopy | within 20 | 412 to 518 | 411 to 453 | 411 to 609 | 388 to 596 | 127 to 441 | 507 to 627 |
+| X error 0.2 V from each rail (mV) | ccii_dc | follows | 0.05 / -0.25 | 0.05 / -0.17 | 0.12 / -0.69 | 0.04 / -0.23 | 0.05 / -0.18 | 0.02 / -0.37 |
+| Idle current (µA) | ccii_dc |  | 137 | 111 | 155 | 42 | 34 | 47 |
+| Idle current spread (%) | ccii_dc | 1 or less | 0.91 | 0.65 | 3.30 | 0.95 | 0.97 | 0.64 |
+| Y capacitance change (fF) | ccii_dc | 5 or less | 30.2 | 18.7 | 33.5 | 29.9 | 23.5 | 33.0 |
+| Offset at one sigma, 30 seeds (mV) | ccii_offset | 1.5 or less | 1.96 to 2.84 | 1.47 to 2.84 | 2.16 to 2.86 | 2.08 to 2.89 | 1.83 to 2.86 | 2.27 to 2.91 |
+| Supply at VDD/2 / VDD − 0.3 V, IB included (mA) | ccii_dc | 0.42 and 0.115 | 0.420 / 0.466 | 0.375 / 0.410 | 0.460 / 0.501 | 0.120 / 0.133 | 0.104 / 0.116 | 0.132 / 0.146 |
+| Input noise at 1 MHz (nV/√Hz) | ccii_noise | 10 or less | 13.3 | 10.3 | 15.1 | 22.8 | 18.3 | 26.5 |
 
-The bandwidth jump at ss_cold comes from the handover, which falls on VDD/2 there. With both pairs conducting, the closed-loop bandwidth rises by about a third, so the two pairs do not yet hold a constant gm through the handover.
+The bandwidth jump at ss_cold comes from the handover, which falls on VDD/2 there. With both pairs conducting, the closed-loop bandwidth rises by about a third, so the two pairs do not yet hold a constant gm through the handover. Below the handover the n pair carries MSK's share of about 1 µA (section 15), which raises the bandwidth at VDD/2 by about 5 % at tt.
 
 ## 11 Open items
 
@@ -96,3 +100,25 @@ The same operating point, solved alone with small changes to the options (gminfa
 The shunts of section 13 were drawn as always-on MOS devices instead of rppd, a 2.5 um by 1 um pmos from CPX to GP with its gate on VSS and a 1 um by 1.8 um nmos from CNX to GN with its gate on VDD, each about 8.6 kOhm at tt, with RZN at 15 um and CZN as before. With that cell extracted, `signoff sim signoff/aafilter.toml stability --corner ff_cold` gave 12.53 dB of gain margin or more. But ac at tt found no operating point (the transient fallback stopped with "timestep too small"), stability at tt fell back in the 10 MHz range at VDD - 0.3 V, and the cutoffs at ff_cold rose to 12.39 MHz and 1.246 MHz, against 12.5 MHz and 1.25 MHz. The change was taken back.
 
 The same perturbation test as in section 13, run on the operating point of the stability deck in the 10 MHz range at tt with the extracted cells (nine option sets each), fell back in 2 of 9 cases at VDD - 0.3 V with the present cell and in 1 of 9 with the MOS shunts, and in none at 0.3 V with either. The whole filter's operating point is therefore marginal with every cell tried, and the rppd shunts of section 13 were not its only cause. A filter whose operating point Newton iteration reaches without depending on such details comes before the next gain-margin attempt.
+
+## 15 Supply current stepped at the handover
+
+The idd bench first held the input at VDD/2 only. At VDD - 0.3 V the filter drew 1.709 mA in the 10 MHz range and 0.500 mA in the 1 MHz range at tt, against 1.6 mA and 0.45 mA, and the ccii_dc sweep showed each conveyor drawing 119 µA and 33 µA more above the handover than below it. The first cell sent the whole diverted tail into the diode MSD, mirrored it through MSC into MSP and returned it to the folds through MSL and MSR. Above the handover each conveyor therefore drew one tail current into MSD, a second through MSP and a third, less a tenth, through the fold sources for the n pair. Below the handover the p pair's tail ends in the fold sinks and costs nothing extra.
+
+The tail that the switch diverts must end in the fold sinks as the p pair's does, and only the n pair's own tail may be added. Four attempts were run on the schematic with block runs and on the whole filter at tt.
+
+1. The switch was split into three devices at TP, two of them into the folds and a ninth into MSD. The supply step fell to 49 µA and 13 µA, but the offset at VDD - 0.3 V over 120 seeds rose from 2.24 mV to 2.66 mV at one sigma, because the 0.5 µm switch halves now set the split. Not kept.
+2. The switch was kept, and a common-gate split of 4 µm devices with their gates on VSS was placed below it, with a seventeenth of the tail sensed for the n pair and the split's wells on SWD. The whole filter then found no operating point at 0.3 V in the 10 MHz range (Newton iteration, gmin and source stepping and the transient fallback all failed). With the wells on VDD it still failed there, and a keep-alive of 1 µA into SWD made it converge.
+3. With a seventeenth sensed, the n pair's tail reached 26 µA 40 ns after a step from 2.0 V to 3.0 V, against 37 µA in the first cell, and settle10 read 299.3 ns at tt against 286.7 ns. A sixth brought the block step back from 285 ns to 277 ns to 1 mV (first cell 275 ns).
+4. Without the keep-alive, the sixth split reached every operating point of the stability and idd decks at the five corners with three option sets (180 in all, schematic netlist), but mismatch sample 14 of the offset run found no operating point in the 1 MHz range on the extracted cell. The same draws with the keep-alive added converged by Newton iteration.
+
+The cell now has the sixth split and the keep-alive MSK. MSK's 1 µA flows through the split into the folds, so the fold sinks are 1.5 % wider, which keeps the class-AB branch current and the idle current where they were. The return mirror carries only the sensed sixth, and MSL and MSR are twice MSP less 5 %. Below the handover MSK's sixth gives the n pair a tail of about 1 µA, which it did not have before. At VDD/2 that raises the conveyor's bandwidth by about 5 % and the filter's cutoff by about 3 % (9.86 MHz to 10.18 MHz at tt), and the 1 MHz gain margin of conveyor 3 at ff_cold moved from 9.23 dB to 9.38 dB over the three levels to 8.75 dB to 9.61 dB, lowest at VDD/2.
+
+The idd bench now reads the three input levels and holds each row to the worst. The sign-off benches run by `signoff sim signoff/aafilter.toml BENCH --corner CORNER` on the extracted cell gave the figures below at tt.
+
+| Input | 10 MHz range | 1 MHz range |
+|---|---|---|
+| 0.3 V | 1.350 mA | 0.400 mA |
+| VDD/2 | 1.353 mA | 0.401 mA |
+| VDD - 0.3 V | 1.494 mA | 0.442 mA |
+| Limit | 1.6 mA | 0.45 mA |

@@ -1,6 +1,6 @@
 # ccii layout notes
 
-The ccii cell is drawn by one Magic Tcl script, layout/ccii.tcl, which places the kit's own hv MOS and cap_cmim generators and draws its own wiring. `make layout` writes build/gds/ccii.gds and `make layout-png` renders doc/ccii_layout.png from it. The device table at the top of the script repeats the ccii schematic line by line, and the placement is a short list of rows, so a new schematic changes only those two tables. The script stops with a message when a device is missing from the rows or its fingers do not split evenly into its units. The present layout matches the ccii schematic dated 2026-12-24 10:14.
+The ccii cell is drawn by one Magic Tcl script, layout/ccii.tcl, which places the kit's own hv MOS and cap_cmim generators and draws its own wiring. `make layout` writes build/gds/ccii.gds and `make layout-png` renders doc/ccii_layout.png from it. The device table at the top of the script repeats the ccii schematic line by line, and the placement is a short list of rows, so a new schematic changes only those two tables. The script stops with a message when a device is missing from the rows or its fingers do not split evenly into its units. The present layout matches the ccii schematic of this revision.
 
 ## 1 Floorplan
 
@@ -10,9 +10,10 @@ The cell is a stack of device rows with a routing channel under each row. The bi
 |-----|---------|---------------|
 | nbias | MB1, MB2, MB5, MB6, MB8, MB12 to MB14, MB18, MB19, MB21, MSD, MNT, MSC | p-tap to VSS |
 | nfold | n input pair MN1 and MN2, folded sinks MN3 and MN4, MNC3, MNC4, MFN, MABN, RZN | p-tap to VSS |
-| pfold | MP3, MP4, MPC3, MPC4, MPT, RZP | NWell and n-tap on VDD |
+| pfold | MP3, MP4, MPC3, MPC4, MPT, RZP, and the return mirror MSL, MSP, MSR | NWell and n-tap on VDD |
 | pinput | p input pair MP1 and MP2, MSW | NWell and n-tap on VDD |
-| pbias | MB3, MB4, MB7, MB9, MB11, MB15 to MB17, MB20, MB22, MFP, MABP, MSL, MSR, MSP, and MB10 in its own well | NWell and n-tap on VDD, and on SWM for MB10 |
+| psplit | split of the diverted tail MSXL, MSXR and MSXD, common-centroid | NWell and n-tap on VDD |
+| pbias | MB3, MB4, MB7, MB9, MB11, MB15 to MB17, MB20, MB22, MFP, MABP, MSK, and MB10 in its own well | NWell and n-tap on VDD, and on SWM for MB10 |
 | nout | MNO and MNZ, interdigitated | p-tap to VSS |
 | ncas | MNOC and MNZC, interdigitated | p-tap to VSS |
 | pcas1, pcas2 | MPOC and MPZC, interdigitated over two rows | NWell and n-tap on VDD |
@@ -23,7 +24,7 @@ Each unit has its drains on one side and its sources and gate on the other. The 
 
 ## 2 Matching
 
-The input pairs are common-centroid in one row each, as A B B A repeated three times between a dummy at each end. The n pair (MN1, MN2) uses six one-finger units per device and the p pair (MP1, MP2) six two-finger units. The folded sinks (MN3, MN4) and sources (MP3, MP4) are arranged as A B B A as well.
+The input pairs are common-centroid in one row each, as A B B A repeated three times between a dummy at each end. The n pair (MN1, MN2) uses six one-finger units per device and the p pair (MP1, MP2) six two-finger units. The folded sinks (MN3, MN4) and sources (MP3, MP4) are arranged as A B B A as well. The split of the diverted tail sets the offset above the handover, so its four one-finger units of MSXL and of MSXR and the two of MSXD lie as L R L R D D R L R L, all three devices centred on the same point.
 
 The X output pair and the Z replica pair share each row as A B B A repeated along it, with a dummy at each end. All output units have four fingers. MPO and MPZ have eight units each in one row, MNO, MNZ, MNOC and MNZC four each, and MPOC and MPZC twelve each over two rows, each row balanced on its own. Z therefore sees the same gradients as X to first order.
 
@@ -43,7 +44,7 @@ The script also places the kit's rppd generator, which the ccii schematic of 09:
 
 ## 4 Size
 
-The cell measures 81.1 um by 280.3 um (22,730 um2). The height is set by the eleven rows and their channels, and the width by the two cascode rows and the pbias row. A two-column version (output stage beside the bias and input stages) was drawn once and measured 151.8 um by 192.3 um (28,295 um2). It shortened X but lengthened GP and GN, so the single column was kept for its smaller area.
+The cell measures 80.9 um by 287.2 um (23,237 um2). The height is set by the twelve rows and their channels, and the width by the two cascode rows and the pfold row. A two-column version (output stage beside the bias and input stages) was drawn once and measured 151.8 um by 192.3 um (28,295 um2). It shortened X but lengthened GP and GN, so the single column was kept for its smaller area.
 
 ## 5 Verification
 
