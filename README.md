@@ -82,7 +82,7 @@ The supply rows take the worst of the input at 0.3 V, VDD/2 and VDD - 0.3 V, and
 
 Settling is measured against a settled operating point at each final level, and each step is watched for 30 us (10 MHz range) or 100 us (1 MHz range). The 1 MHz range met 3 us at every corner once the node shunts of the sign-off options were raised from 10 GOhm to 100 GOhm, because the 10 GOhm shunts leaked from the servo's integrator (doc/notes/aafilter.md, section 4). On five mismatch seeds at tt (`make settle-seeds`) the 1 MHz range still shows the slow tail of the servo (section 4 of the same notes). In the 10 MHz range the step that ends at VDD - 0.3 V slews: at ss_cold X1 follows IN at about 6 V/us for the first 180 ns, and the section then rings out past 300 ns.
 
-The overload block run (benches/blocks/overload.sp, whole filter with the extracted ccii) holds the input at a rail for 20 us and releases it to 0.3 V from that rail. At ss_cold and ff_hot OUT is back within 1 mV of its settled value after 0.30 us to 0.33 us in the 10 MHz range, and after 2.1 us (ff_hot) to 14.1 us (ss_cold) from VSS and 1.7 us to 1.8 us from VDD in the 1 MHz range. No block latched. The release from VSS at ss_cold misses the 3 us settle time that the plan asks of it; the crossings of process, supply and passives are in doc/notes/aafilter.md, section 8.
+The overload block run (benches/blocks/overload.sp, whole filter with the extracted ccii) holds the input at a rail for 20 us. After the release to 0.3 V (from VSS) or to VDD - 0.3 V (from VDD), OUT is back within 1 mV of its settled value after 0.30 us to 0.33 us in the 10 MHz range at ss_cold and ff_hot, and in the 1 MHz range after 2.1 us (ff_hot) to 14.1 us (ss_cold) from VSS and 1.7 us to 1.8 us from VDD. The hold at VDD begins 30 us (10 MHz range) or 100 us (1 MHz range) after a step from 0.3 V to VDD - 0.3 V, while the servo still settles, and from a settled start the 1 MHz recovery from VDD at ss_cold is longer. No block latched. The release from VSS at ss_cold misses the 3 us settle time that the plan asks of it. The crossings of process, supply and passives are in doc/notes/aafilter.md, section 8. A hold longer than 20 us within about 0.2 V of a rail lets the servo's integrator drift towards its clamp, and after a long hold OUT then fails to come within 1 mV for milliseconds once the input returns to the window.
 
 The function bench switches the range three times through a source on RANGE, the last time after the input has crossed the window, and prints recover_us, the time until OUT is within 1 mV of its servo-settled value, over a 30 us window. Its form with range_ctrl in d_cosim, benches/function_ready.sp, switches the range twice (to the 10 MHz range at 0.3 V, and back after the input has crossed to VDD - 0.3 V, which rejoins units that hold 0.3 V) and prints ready_error_mv, OUT against its settled value when READY rises 36 ms later. That form was the sign-off's function bench in two clean-clone runs of the previous revision, whose conveyor returned the diverted tail through mirrors (doc/notes/ccii.md, section 15). It gave recoveries of 0.31 us to 0.42 us and 1.58 us to 2.29 us and OUT within 2.3e-6 mV of its settled value when READY rose, at every corner. In a third run two of its five corners hung, ngspice and Icarus each waiting on the other after the first operating point, so it now runs as a record (tools/seed_run.sh function_ready SEED CORNER) and stands in the pending list (doc/notes/range_ctrl.md, section 6).
 

@@ -123,12 +123,14 @@ The last case at ss_cold starts from an integrator wound beyond the servo's clam
 
 ## 7 Overload recovery
 
-An input held at a rail for 20 us does not latch any block. After the release to 0.3 V from that rail, OUT is back within 1 mV of its settled value after the times below (block run benches/blocks/overload.sp of this revision, `tools/block.sh benches/blocks/overload.sp`, whole filter with the extracted ccii).
+An input held at a rail for 20 us does not latch any block. After the release to 0.3 V (from VSS) or to VDD - 0.3 V (from VDD), OUT is back within 1 mV of its settled value after the times below. The hold at VDD begins 30 us (10 MHz range) or 100 us (1 MHz range) after a step from 0.3 V to VDD - 0.3 V, while the servo still settles, and from a settled start the 1 MHz recovery from VDD at ss_cold is longer. The times come from the block run benches/blocks/overload.sp of this revision (`tools/block.sh benches/blocks/overload.sp`, whole filter with the extracted ccii).
 
 | Range | From VSS, ss_cold | From VSS, ff_hot | From VDD, ss_cold | From VDD, ff_hot |
 |---|---|---|---|---|
 | 10 MHz | 0.31 us | 0.30 us | 0.33 us | 0.31 us |
 | 1 MHz | 14.1 us | 2.1 us | 1.8 us | 1.7 us |
+
+A hold longer than 20 us within about 0.2 V of a rail lets the servo's integrator drift towards its clamp, and after a long hold OUT then fails to come within 1 mV for milliseconds once the input returns to the window.
 
 ## 8 Typical curves
 
