@@ -24,7 +24,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - Quiescent Z error of CCII2 through Rin gives 35 mV of offset at three sigma.
      - Serious
      - DC servo integrates the voltage across Rin into n1, Rin is the small resistor.
-     - offset bench, 30 samples, both ranges, three levels. In the clean-clone sign-off run the 10 MHz rows are met (-11.7 mV to +11.2 mV at three sigma at tt). Open: the 1 MHz rows miss (-25.5 mV to +30.2 mV), set by sample 20, whose CCII2 Z error lies beyond the servo's clamp (pending list).
+     - offset bench, 30 samples, both ranges, three levels. The rows are met at tt: -11.0 mV to +10.1 mV at three sigma in the 10 MHz range and -11.2 mV to +9.8 mV in the 1 MHz range, with no sample on the servo's clamp.
    * - 2
      - Z current noise of CCII2 through Rin exceeds the noise limit.
      - Serious
@@ -104,7 +104,7 @@ The first transistor-level filter was reviewed cell by cell against its sign-off
      - The conveyors are too slow for the section.
      - Serious
      - Wider output pair, larger Miller capacitors with MOS zero resistors.
-     - Block run ccii_bw at tt, ss_cold and ff_hot. Open: 29 MHz to 43 MHz against 60 MHz, so Rin and R2 stay at 79 % of the plan's values in the 10 MHz range.
+     - Block run ccii_bw at tt, ss_cold and ff_hot. Open: 30.7 MHz to 41.6 MHz against 60 MHz, so Rin and R2 stay at 79 % of the plan's values in the 10 MHz range.
    * - 15
      - Cascoded output pairs leave saturation near the rails.
      - Serious

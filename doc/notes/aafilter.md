@@ -38,7 +38,7 @@ The plan's values assume ideal conveyors. The values used and the reasons are li
 | xbal2 on n2 | 0.87 pF | same | a third of n1's extra load |
 | xtrim2 on X2 | 0.66 pF | same | n1 carries Z2 and the servo input, X2 does not |
 
-The conveyors close at 29 MHz to 43 MHz in the ccii_bw block runs on the schematic (doc/notes/ccii.md, section 10), and at 24.2 MHz to 49.6 MHz in the sign-off's ccii_bandwidth row on the extracted layout at five corners, so their lag still lowers the 10 MHz cutoff by about 15 %. The resistors therefore sit below the plan's values, more in the 10 MHz range than in the 1 MHz range, and the ratio between the ranges is 5.7 instead of 5. With these values and the extracted ccii, the ac bench in `make sim` at tt gives 9.78 MHz to 9.86 MHz across the three input levels and 1.004 MHz to 1.010 MHz. The first filter with the schematic ccii gave 9.69 MHz to 10.05 MHz and 0.996 MHz to 1.004 MHz.
+The conveyors close at 30.7 MHz to 41.6 MHz in the ccii_bw block runs on the schematic (doc/notes/ccii.md, section 10), and at 25.3 MHz to 53.0 MHz in the sign-off's ccii_bandwidth row on the extracted layout at five corners, so their lag still lowers the 10 MHz cutoff by about 15 %. The resistors therefore sit below the plan's values, more in the 10 MHz range than in the 1 MHz range, and the ratio between the ranges is 5.7 instead of 5. With these values and the extracted ccii, the ac bench at tt (`signoff sim signoff/aafilter.toml ac --corner tt`) gives 9.85 MHz to 10.18 MHz across the three input levels and 1.007 MHz to 1.019 MHz, highest at VDD/2, where the n pair carries the keep-alive's tail of about 1 uA (doc/notes/ccii.md, section 15). The first filter with the schematic ccii gave 9.69 MHz to 10.05 MHz and 0.996 MHz to 1.004 MHz.
 
 ## 4 Settling in the 1 MHz range
 
@@ -70,7 +70,9 @@ Seed 4 in the 1 MHz range reached its operating point only by the transient fall
 
 With the changes of section 2 and 100 GOhm shunts, the offset run at tt (the run of section 2) gave -11.4 mV to +11.2 mV at three sigma in the 10 MHz range, and -25.9 mV to +30.7 mV in the 1 MHz range. One sample sets the 1 MHz figure: sample 20 reads +37.6 mV, +38.9 mV and +49.6 mV at the three levels, and the other 29 lie within -8.4 mV to +8.3 mV. Its CCII2 pushes 10.9 uA of Z error into n1, beyond the servo's clamp of 7.5 uA. Two attempts raised the clamp in the 1 MHz range. The first met the rows, and both were taken back, because each broke the servo's loop time constant, output resistance or noise (doc/notes/servo.md, sections 20 and 21). The earlier clamp changes of 2 IB to 4 IB and 4 IB to 6 IB are recorded in doc/notes/servo.md, section 11. The rows stay in the pending list.
 
-The leaf cells are now netlisted from their drawn schematics, which list the servo's, bias's, level shifter's and banks' devices in another order than the SPICE sources did. ngspice draws each device's mismatch in the order in which it builds the circuit, so those cells' draws moved to other devices, while each cell's number of draws, and so the conveyors' draws, stayed the same. The clean-clone sign-off run of this revision gives -11.7 mV to +11.2 mV at three sigma in the 10 MHz range and -25.5 mV to +30.2 mV in the 1 MHz range. Sample 20 reads +36.9 mV, +38.1 mV and +48.8 mV at the three levels and the other 29 lie within -8.2 mV to +8.4 mV.
+The leaf cells are now netlisted from their drawn schematics, which list the servo's, bias's, level shifter's and banks' devices in another order than the SPICE sources did. ngspice draws each device's mismatch in the order in which it builds the circuit, so those cells' draws moved to other devices, while each cell's number of draws, and so the conveyors' draws, stayed the same. The clean-clone sign-off run of that revision gave -11.7 mV to +11.2 mV at three sigma in the 10 MHz range and -25.5 mV to +30.2 mV in the 1 MHz range. Sample 20 read +36.9 mV, +38.1 mV and +48.8 mV at the three levels and the other 29 lay within -8.2 mV to +8.4 mV.
+
+The conveyor with the split tail (doc/notes/ccii.md, section 15) has more devices, and its extraction lists them in another order, so every device's draw moved again, the conveyors' too. On it the offset run at tt (`signoff sim signoff/aafilter.toml offset --corner tt`) gives -11.0 mV to +10.1 mV at three sigma in the 10 MHz range and -11.2 mV to +9.8 mV in the 1 MHz range, and no sample reaches the servo's clamp. The 1 MHz rows are met on these draws. Why sample 20 of the earlier draws needed about 6.7 sigma of a lone conveyor's Z error was not found, so a draw of that size would still put the servo on its clamp.
 
 ## 6 Loop breaks of the stability deck
 
@@ -87,14 +89,14 @@ In the run of section 2, settle10 misses 300 ns at ss_cold (345.9 ns) and ss_hot
 
 ## 8 Crossings of process, supply and passives
 
-`make crossings` runs each block's shortest deck (ccii_dc, servo_window and the whole filter's overload) at four crossings made by tools/corner.py: ss_cold (slow MOS, -40 C, VDD 3.0 V), ff_hot_lv (fast MOS, 85 C, VDD 3.0 V, best-case passives), ss_cold_pbc (slow MOS, -40 C, VDD 3.0 V, VDDL 1.08 V, best-case passives) and ff_hot_pwc (fast MOS, 85 C, VDD 3.6 V, worst-case passives). Its last run, on the schematic ccii for ccii_dc and the extracted ccii in the filter, gave the following.
+`make crossings` runs each block's shortest deck (ccii_dc, servo_window and the whole filter's overload) at four crossings made by tools/corner.py: ss_cold (slow MOS, -40 C, VDD 3.0 V), ff_hot_lv (fast MOS, 85 C, VDD 3.0 V, best-case passives), ss_cold_pbc (slow MOS, -40 C, VDD 3.0 V, VDDL 1.08 V, best-case passives) and ff_hot_pwc (fast MOS, 85 C, VDD 3.6 V, worst-case passives). Its last run, on the schematic ccii of this revision for ccii_dc and the extracted ccii in the filter, gave the following.
 
 | Figure | ss_cold | ff_hot_lv | ss_cold_pbc | ff_hot_pwc |
 |---|---|---|---|---|
-| ccii idle current spread over the window, 10 MHz / 1 MHz range (%) | 1.93 / 0.70 | 4.12 / 0.60 | 1.93 / 0.70 | 3.66 / 1.48 |
-| ccii Y capacitance change, 10 MHz range (fF) | 27.6 | 25.7 | 27.6 | 29.0 |
+| ccii idle current spread over the window, 10 MHz / 1 MHz range (%) | 0.65 / 0.97 | 3.35 / 0.35 | 0.65 / 0.97 | 3.30 / 0.64 |
+| ccii Y capacitance change, 10 MHz range (fF) | 18.7 | 30.1 | 18.7 | 33.4 |
 | servo window, low edge / from VDD, 10 MHz range (mV) | 183.5 / 176.5 | 189.5 / 181.5 | 183.5 / 176.5 | 221.5 / 213.5 |
-| overload recovery, 10 MHz range, from VSS / from VDD (us) | 0.31 / 0.33 | 0.28 / 0.29 | 0.24 / 0.26 | 0.37 / 0.39 |
-| overload recovery, 1 MHz range, from VSS / from VDD (us) | 14.1 / 1.82 | 2.25 / 1.58 | 10.7 / 1.36 | 2.90 / 2.26 |
+| overload recovery, 10 MHz range, from VSS / from VDD (us) | 0.31 / 0.33 | 0.28 / 0.29 | 0.24 / 0.27 | 0.38 / 0.38 |
+| overload recovery, 1 MHz range, from VSS / from VDD (us) | 14.1 / 1.82 | 2.25 / 1.55 | 10.7 / 1.36 | 2.90 / 2.22 |
 
-A first run of the record shared the folder of overload at ss_cold with a block run that ran at the same time, and the log of that folder held both runs' lines; tools/block.sh now takes the folder for its runs from OUT, and the crossings write under build/records/crossings. The figures above come from a later run with no other run beside it. Every block worked at every crossing and no block latched. The servo's window stays within 150 mV to 250 mV. Two figures miss: the idle current spread reaches 4.1 % at ff_hot_lv against the plan's 1 % (already open at the locked corners), and in the 1 MHz range the output takes 10.7 us to 14.1 us at the slow, cold crossings to come back within 1 mV after an input held at VSS, against the settle time of 3 us that the plan asks once the servo holds (finding 19).
+A first run of the record shared the folder of overload at ss_cold with a block run that ran at the same time, and the log of that folder held both runs' lines; tools/block.sh now takes the folder for its runs from OUT, and the crossings write under build/records/crossings. The figures above come from a later run, whose folders no other run shared. Every block worked at every crossing and no block latched. The servo's window stays within 150 mV to 250 mV. Two figures miss: the idle current spread reaches 3.3 % at ff_hot_lv and ff_hot_pwc against the plan's 1 % (already open at the locked corners), and in the 1 MHz range the output takes 10.7 us to 14.1 us at the slow, cold crossings to come back within 1 mV after an input held at VSS, against the settle time of 3 us that the plan asks once the servo holds (finding 19).

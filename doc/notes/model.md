@@ -51,13 +51,13 @@ The table below gives the model cutoff, the transistor cutoff and the error in %
 
 | Corner | 10 MHz range, 0.3 V | VDD/2 | VDD - 0.3 V | 1 MHz range, 0.3 V | VDD/2 | VDD - 0.3 V |
 |---|---|---|---|---|---|---|
-| tt | 9.7770 / 9.7772 (-0.003) | 9.8603 / 9.8600 (0.003) | 9.8190 / 9.8180 (0.010) | 1.0057 / 1.0056 (0.003) | 1.0100 / 1.0099 (0.002) | 1.0038 / 1.0038 (0.003) |
-| ss_cold | 8.7728 / 8.7725 (0.003) | 8.9937 / 8.9935 (0.002) | 8.8048 / 8.8044 (0.005) | 0.8670 / 0.8670 (0.004) | 0.8659 / 0.8659 (0.003) | 0.8674 / 0.8674 (0.003) |
-| ss_hot | 8.0038 / 8.0039 (-0.002) | 8.1593 / 8.1590 (0.004) | 7.9498 / 7.9488 (0.013) | 0.8345 / 0.8345 (0.004) | 0.8373 / 0.8373 (0.003) | 0.8379 / 0.8379 (0.003) |
-| ff_cold | 11.7936 / 11.7934 (0.002) | 11.8746 / 11.8744 (0.001) | 12.0321 / 12.0316 (0.004) | 1.2139 / 1.2139 (0.001) | 1.2242 / 1.2242 (0.004) | 1.2048 / 1.2047 (0.003) |
-| ff_hot | 10.8369 / 10.8402 (-0.030) | 11.1985 / 11.1981 (0.004) | 10.8155 / 10.8098 (0.053) | 1.1727 / 1.1727 (-0.002) | 1.1842 / 1.1842 (0.003) | 1.1662 / 1.1661 (0.006) |
+| tt | 9.8542 / 9.8543 (-0.000) | 10.1783 / 10.1779 (0.004) | 9.9070 / 9.9062 (0.009) | 1.0068 / 1.0068 (0.004) | 1.0193 / 1.0193 (0.003) | 1.0075 / 1.0075 (0.003) |
+| ss_cold | 8.8258 / 8.8257 (0.001) | 9.2380 / 9.2379 (0.001) | 8.7728 / 8.7720 (0.009) | 0.8676 / 0.8676 (0.003) | 0.8741 / 0.8741 (0.002) | 0.8686 / 0.8686 (0.002) |
+| ss_hot | 8.0698 / 8.0700 (-0.002) | 8.4087 / 8.4086 (0.001) | 8.0625 / 8.0613 (0.015) | 0.8360 / 0.8359 (0.005) | 0.8449 / 0.8449 (0.003) | 0.8415 / 0.8415 (-0.000) |
+| ff_cold | 11.8819 / 11.8821 (-0.002) | 12.2847 / 12.2844 (0.002) | 12.0509 / 12.0502 (0.006) | 1.2146 / 1.2146 (0.001) | 1.2360 / 1.2359 (0.003) | 1.2086 / 1.2086 (0.004) |
+| ff_hot | 10.9855 / 10.9889 (-0.031) | 11.5988 / 11.5985 (0.003) | 11.0371 / 11.0311 (0.055) | 1.1784 / 1.1784 (-0.004) | 1.1972 / 1.1972 (0.003) | 1.1742 / 1.1741 (0.004) |
 
-The largest error is 0.053 %, against ±5 %. At tt in the 10 MHz range the section values are Rin 1.93 kΩ, R2 7.21 kΩ, C1 6.11 pF and C2 1.96 pF at VDD/2, which give f0 = 12.34 MHz and Q = 0.720. The conveyors' lag brings the cutoff down to 9.86 MHz, 20 % below f0. In the 1 MHz range f0 is 1.05 MHz and the cutoff 1.01 MHz.
+The largest error is 0.055 %, against ±5 %. At tt in the 10 MHz range the section values are Rin 1.93 kΩ, R2 7.21 kΩ, C1 6.10 pF and C2 1.93 pF at VDD/2, which give f0 = 12.43 MHz and Q = 0.724. The conveyors' lag brings the cutoff down to 10.18 MHz, 18 % below f0. In the 1 MHz range f0 is 1.05 MHz and the cutoff 1.02 MHz.
 
 ## 4 Distortion
 
@@ -67,13 +67,13 @@ The table below compares the model with transistor runs of benches/model/thd_poi
 
 | Range | Amplitude | Tone | Transistors | Model | Followers' DC part | Dynamic part |
 |---|---|---|---|---|---|---|
-| 10 MHz | 0.3 V | 100 kHz | -81.8 dB | -85.2 dB | -132.7 dB | -85.2 dB |
-| 10 MHz | 0.6 V | 100 kHz | -68.3 dB | -68.0 dB | -91.0 dB | -68.1 dB |
-| 10 MHz | 1.2 V | 100 kHz | -69.0 dB | -69.0 dB | -92.3 dB | -69.0 dB |
-| 10 MHz | 1.2 V | 1 MHz | -41.5 dB | -49.2 dB | -92.6 dB | -49.2 dB |
-| 1 MHz | 1.2 V | 100 kHz | -60.0 dB | -61.8 dB | -105.5 dB | -61.8 dB |
+| 10 MHz | 0.3 V | 100 kHz | -89.5 dB | -89.2 dB | -126.8 dB | -89.2 dB |
+| 10 MHz | 0.6 V | 100 kHz | -70.5 dB | -70.6 dB | -91.2 dB | -70.6 dB |
+| 10 MHz | 1.2 V | 100 kHz | -67.9 dB | -68.3 dB | -92.3 dB | -68.3 dB |
+| 10 MHz | 1.2 V | 1 MHz | -39.1 dB | -48.5 dB | -92.7 dB | -48.5 dB |
+| 1 MHz | 1.2 V | 100 kHz | -60.2 dB | -64.1 dB | -105.2 dB | -64.1 dB |
 
-The model meets the transistors within 0.3 dB at 100 kHz from 0.6 V up in the 10 MHz range, and within 3.4 dB and 1.8 dB at the other 100 kHz points. It misses the 1 MHz tone by 7.7 dB. At that tone the input slope reaches 7.5 V/µs, close to the 6 V/µs at which CCII1 slews at ss_cold while its n pair works (doc/notes/aafilter.md, section 7), and a small-signal model cannot hold slewing. The slew rate at tt was not measured here. THD at full swing above about 300 kHz in the 10 MHz range is therefore not taken from the model. The followers' DC nonlinearity alone stays below -88 dB at every amplitude, so the specification's distortion comes from the dynamic part, that is from how the small-signal response moves with the level. THD against amplitude does not rise steadily. In the 10 MHz range it reaches -68 dB at 0.6 V to 0.8 V, once the tone's peak crosses the input pairs' handover near 2.15 V, and stays there to 1.35 V (doc/model_thd.png). At 1.2 V it rises by 5 dB to 6 dB per octave of tone frequency, from -87 dB at 10 kHz to -50 dB at 900 kHz in the 10 MHz range and from -81 dB at 10 kHz to -54 dB at 300 kHz in the 1 MHz range.
+The model meets the transistors within 0.4 dB at every 100 kHz point of the 10 MHz range, and within 4.0 dB in the 1 MHz range. It misses the 1 MHz tone by 9.4 dB. At that tone the input slope reaches 7.5 V/µs, close to the 6 V/µs at which CCII1 slews at ss_cold while its n pair works (doc/notes/aafilter.md, section 7), and a small-signal model cannot hold slewing. The slew rate at tt was not measured here. THD at full swing above about 300 kHz in the 10 MHz range is therefore not taken from the model. The followers' DC nonlinearity alone stays below -88 dB at every amplitude, so the specification's distortion comes from the dynamic part, that is from how the small-signal response moves with the level. THD against amplitude does not rise steadily. In the 10 MHz range it rises from -89 dB at 0.3 V to -71 dB at 0.55 V, once the tone's peak crosses the input pairs' handover near 2.15 V, and then creeps to -68 dB at 1.35 V (doc/model_thd.png). In the 1 MHz range it reaches -63 dB at 0.8 V. At 1.2 V it rises by 6 dB per octave of tone frequency, from -87 dB at 10 kHz to -49 dB at 900 kHz in the 10 MHz range and from -84 dB at 10 kHz to -56 dB at 300 kHz in the 1 MHz range.
 
 A first model with three levels (0.3 V, VDD/2, VDD - 0.3 V) and a parabola between them gave -86.8 dB, -80.0 dB, -73.1 dB, -54.6 dB and -81.8 dB at the five points, so it missed the handover by up to 20 dB. The 28 levels were added for the records. The model bench keeps the three levels, because it only needs the cutoff.
 
@@ -85,24 +85,24 @@ The table below compares the output noise from 1 kHz to 100 MHz in the 10 MHz ra
 
 | Source | Output noise |
 |---|---|
-| Transistors, .noise total (onoise_total) | 160.0 µV |
-| Transistors, the same spectrum integrated as the model is | 160.1 µV |
-| Model, total | 164.5 µV |
-| Model, CCII3 input voltage noise | 106.7 µV |
-| Model, CCII2 Z current noise | 91.6 µV |
-| Model, network (resistors, switches, servo, bias) | 62.0 µV |
-| Model, CCII1 input voltage noise | 45.7 µV |
-| Model, CCII2 input voltage noise | 28.1 µV |
-| Model, CCII3 Z current noise | 24.1 µV |
+| Transistors, .noise total (onoise_total) | 162.2 µV |
+| Transistors, the same spectrum integrated as the model is | 162.3 µV |
+| Model, total | 167.0 µV |
+| Model, CCII3 input voltage noise | 108.9 µV |
+| Model, CCII2 Z current noise | 92.5 µV |
+| Model, network (resistors, switches, servo, bias) | 62.9 µV |
+| Model, CCII1 input voltage noise | 45.4 µV |
+| Model, CCII2 input voltage noise | 29.0 µV |
+| Model, CCII3 Z current noise | 24.6 µV |
 | Model, source resistor and CCII1 Z current | 3.0 µV and 2.8 µV |
 
-The two spectra agree within 1.1 % from 1 kHz to 10 MHz, and within 0.5 % from 2 kHz. Above the cutoff the model reads 1.5 % high at 25 MHz and 12 % high at 63 MHz, where the correlation between a conveyor's X and Z noise, which the model leaves out, matters (doc/model_noise.png).
+The two spectra agree within 1.1 % from 1 kHz to 10 MHz, and within 0.5 % from 2 kHz. Above the cutoff the model reads 1.4 % high at 25 MHz and 12 % high at 63 MHz, where the correlation between a conveyor's X and Z noise, which the model leaves out, matters (doc/model_noise.png).
 
 ## 6 Planted fault
 
 The fault tests/faults/ccii_zpair_narrow.patch sizes the replica output devices of Z at three quarters of the X pair (288 µm with 24 fingers and 96 µm with 12 fingers) in the drawn schematic cells/ccii.sch and layout/ccii.tcl alike. Its [[fault]] entry remakes the ccii netlist, GDS and extraction, and expects spec:cutoff_10m_typ to fail. In `signoff run signoff/aafilter.toml --only faults` the patched copy built, extracted clean and read 8.98 MHz to 9.06 MHz for ac.fc10_mhz at tt, against 9.5 MHz to 10.5 MHz. That run was stopped during its clean reference run, which runs every row at every corner, so the existing noise fault and the clean reference were not finished there.
 
-The model bench on a patched copy (`signoff sim signoff/aafilter.toml model --corner tt`) moved as listed below, and still followed the transistors within 0.024 %.
+The model bench on a patched copy (`signoff sim signoff/aafilter.toml model --corner tt`), run on the conveyor that returned the whole diverted tail through mirrors (doc/notes/ccii.md, section 15), moved as listed below, and still followed the transistors within 0.024 %.
 
 | Figure at tt, VDD/2 | Clean | Patched |
 |---|---|---|
