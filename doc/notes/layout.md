@@ -54,20 +54,20 @@ The results below come from `signoff run signoff/ccii.toml` on the drawn ccii of
 |-------|--------|
 | DRC, kit KLayout deck | 0 errors |
 | LVS, Magic and netgen | match |
-| Extraction | 1911 fF of wiring capacitance |
+| Extraction | 1964 fF of wiring capacitance |
 | Planted fault (ccii_nmos_ties_missing) | caught by drc (LU.b) |
 
 The kit deck checks the two rules that the specification asks to be measured: LU.b for the tie distance, and M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR for the space beside wide lines.
 
-The bandwidth row misses its target at every corner, on the schematic and on the extracted layout alike. The table below gives the lowest and highest of the three input levels.
+The bandwidth row misses its target at every corner, on the schematic and on the extracted layout alike. The table below gives the lowest and highest of the three input levels, from `signoff sim signoff/ccii.toml ccii_bw --schematic` at each corner and from the clean-clone sign-off run of this revision.
 
 | Corner | Schematic (MHz) | Extracted (MHz) |
 |--------|-----------------|-----------------|
-| tt | 30.9 to 32.4 | 32.9 to 33.9 |
-| ss_cold | 32.3 to 43.4 | 33.6 to 45.9 |
-| ss_hot | 23.1 to 24.9 | 24.2 to 25.8 |
-| ff_cold | 45.0 to 45.4 | 48.7 to 49.6 |
-| ff_hot | 29.3 to 33.2 | 31.4 to 35.1 |
+| tt | 31.4 to 33.9 | 33.8 to 36.4 |
+| ss_cold | 32.0 to 41.6 | 34.4 to 44.9 |
+| ss_hot | 23.9 to 26.0 | 25.3 to 27.6 |
+| ff_cold | 44.7 to 48.1 | 49.2 to 53.0 |
+| ff_hot | 30.6 to 34.6 | 33.2 to 37.1 |
 
 The extracted cell reads a few MHz higher than the schematic, which carries estimated wire loads of 30 fF on GP and GN and 20 fF on X and Z. The cause was not isolated.
 

@@ -77,7 +77,7 @@ The model meets the transistors within 0.4 dB at every 100 kHz point of the 10 M
 
 A first model with three levels (0.3 V, VDD/2, VDD - 0.3 V) and a parabola between them gave -86.8 dB, -80.0 dB, -73.1 dB, -54.6 dB and -81.8 dB at the five points, so it missed the handover by up to 20 dB. The 28 levels were added for the records. The model bench keeps the three levels, because it only needs the cutoff.
 
-The transistor THD of the thd bench (-69.03 dB at tt) did not move when the transient's reltol was tightened from 1e-4 to 1e-6 (largest difference between the two records 18 µV), so it is not a simulator tolerance.
+The transistor THD of the thd bench (-69.03 dB at tt, on the conveyor that returned the whole diverted tail through mirrors) did not move when the transient's reltol was tightened from 1e-4 to 1e-6 (largest difference between the two records 18 µV), so it is not a simulator tolerance.
 
 ## 5 Noise
 
