@@ -43,6 +43,14 @@ save vvdd#branch vvddl#branch
 
 * The worst level is the locked figure. The input pairs hand over near
 * 2 V, so the upper edge of the window draws more than mid-supply.
+let supply = @vvdd[dc]
+let mid = supply/2
+let top = supply - 0.3
+set mid = "$&mid"
+set top = "$&top"
+set levels = ( 0.3 $mid $top )
+set names  = ( low mid high )
+
 foreach sel 1 0
   if $sel eq 1
     set prefix = idd10
@@ -50,21 +58,10 @@ foreach sel 1 0
     set prefix = idd1
   end
   set worst = 0
-  foreach code 0 1 2
+  foreach number 1 2 3
+    set name = $names[$number]
     alterparam fast = $sel
-    reset
-    let supply = @vvdd[dc]
-    set name = mid
-    let level = supply/2
-    if $code = 0
-      set name = low
-      let level = 0.3
-    end
-    if $code = 2
-      set name = high
-      let level = supply - 0.3
-    end
-    alterparam vin_dc = $&level
+    alterparam vin_dc = $levels[$number]
     reset
 
 * settle 2 us, then average over 2 us

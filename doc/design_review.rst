@@ -24,7 +24,7 @@ The plan was reviewed before design work by working concrete cases through it. T
      - Quiescent Z error of CCII2 through Rin gives 35 mV of offset at three sigma.
      - Serious
      - DC servo integrates the voltage across Rin into n1, Rin is the small resistor.
-     - offset bench, 30 samples, both ranges, three levels. The rows are met at tt: -11.0 mV to +10.1 mV at three sigma in the 10 MHz range and -11.2 mV to +9.8 mV in the 1 MHz range, with no sample on the servo's clamp.
+     - offset bench, 30 samples, both ranges, three levels. In the clean-clone sign-off run of this revision, on the extracted ccii, the rows are met at tt: -11.0 mV to +10.1 mV at three sigma in the 10 MHz range and -11.2 mV to +9.8 mV in the 1 MHz range, with no sample on the servo's clamp.
    * - 2
      - Z current noise of CCII2 through Rin exceeds the noise limit.
      - Serious
