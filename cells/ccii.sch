@@ -291,7 +291,7 @@ N 2620 -90 2620 -110 {}
 C {lab_pin.sym} 2620 -110 0 1 {name=l114 lab=SWD}
 N 2620 -30 2620 -10 {}
 N 2620 -60 2660 -60 {}
-C {lab_pin.sym} 2660 -60 0 1 {name=l117 lab=VDD}
+C {lab_pin.sym} 2660 -60 0 1 {name=l127 lab=VDD}
 C {lab_pin.sym} 2620 -10 0 1 {name=l115 lab=FNL}
 N 2580 -60 2560 -60 {}
 C {lab_pin.sym} 2560 -60 0 0 {name=l116 lab=VSS}
@@ -302,7 +302,7 @@ N 2620 80 2620 60 {}
 C {lab_pin.sym} 2620 60 0 1 {name=l117 lab=SWD}
 N 2620 140 2620 160 {}
 N 2620 110 2660 110 {}
-C {lab_pin.sym} 2660 110 0 1 {name=l120 lab=VDD}
+C {lab_pin.sym} 2660 110 0 1 {name=l128 lab=VDD}
 C {lab_pin.sym} 2620 160 0 1 {name=l118 lab=FNR}
 N 2580 110 2560 110 {}
 C {lab_pin.sym} 2560 110 0 0 {name=l119 lab=VSS}
@@ -310,8 +310,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -60 0 0 {name=MSXD l=4u w=8u ng=2 m=1 model=
 N 2780 -90 2780 -110 {}
 C {lab_pin.sym} 2780 -110 0 1 {name=l120 lab=SWD}
 N 2780 -30 2780 -10 {}
-N 2780 -60 2820 -60 {}
-C {lab_pin.sym} 2820 -60 0 1 {name=l123 lab=VDD}
+N 2780 -60 2795 -60 {}
+C {lab_pin.sym} 2795 -60 0 1 {name=l123 lab=VDD}
 C {lab_pin.sym} 2780 -10 0 1 {name=l121 lab=SWN}
 N 2740 -60 2720 -60 {}
 C {lab_pin.sym} 2720 -60 0 0 {name=l122 lab=VSS}
