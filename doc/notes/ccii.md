@@ -41,7 +41,7 @@ The handover level first came from two nmos diodes. At ss_cold it rose to about 
 
 ## 6 Idle current stepped at the handover
 
-Below the handover the p pair feeds the fold sinks, and above it the split and the return mirror feed them. Because the idle current of a translinear class-AB stage scales inversely with the branch current, an error in what the folds receive above the handover moves the idle current by a similar fraction. The first cell returned the whole diverted tail through 4 µm mirrors (section 15). In the present cell five sixths pass through the split, whose current needs no mirror, and the return mirror carries only the sensed sixth, with MSL and MSR at twice MSP less 5 %. The ccii_dc block runs give an idle current spread over the window of 0.91 % and 0.95 % at tt, 0.65 % and 0.97 % at ss_cold and 3.30 % and 0.64 % at ff_hot (10 MHz and 1 MHz range), against 1 %. The residue of the return still has opposite signs in the two ranges: MSL and MSR at twice MSP left 3.5 % at ff_cold in the 1 MHz range, and at 1.8 times MSP 4.5 % at ff_hot_lv in the 10 MHz range (section 15), so a width trim cannot remove it.
+Below the handover the p pair feeds the fold sinks, and above it the split and the return mirror feed them. Because the idle current of a translinear class-AB stage scales inversely with the branch current, an error in what the folds receive above the handover moves the idle current by a similar fraction. The first cell returned the whole diverted tail through 4 µm mirrors (section 15). In the present cell five sixths pass through the split, whose current needs no mirror, and the return mirror carries only the sensed sixth, with MSL and MSR at twice MSP less 5 %. The ccii_dc block runs give an idle current spread over the window of 0.91 % and 0.95 % at tt, 0.65 % and 0.97 % at ss_cold and 3.30 % and 0.64 % at ff_hot (10 MHz and 1 MHz range), against 1 %. The residue of the return still has opposite signs in the two ranges: with MSL and MSR at twice MSP an operating-point sweep of the schematic cell over the window, 0.1 V apart, left 3.5 % at ff_cold in the 1 MHz range, and at 1.8 times MSP 4.5 % at ff_hot_lv in the 10 MHz range, so a width trim cannot remove it.
 
 ## 7 Y capacitance of the idle p pair
 
@@ -103,14 +103,14 @@ The same perturbation test as in section 13, run on the operating point of the s
 
 ## 15 Supply current stepped at the handover
 
-The idd bench first held the input at VDD/2 only. At VDD - 0.3 V the filter drew 1.709 mA in the 10 MHz range and 0.500 mA in the 1 MHz range at tt, against 1.6 mA and 0.45 mA, and the ccii_dc sweep showed each conveyor drawing 119 µA and 33 µA more above the handover than below it. The first cell sent the whole diverted tail into the diode MSD, mirrored it through MSC into MSP and returned it to the folds through MSL and MSR. Above the handover each conveyor therefore drew one tail current into MSD, a second through MSP and a third, less a tenth, through the fold sources for the n pair. Below the handover the p pair's tail ends in the fold sinks and costs nothing extra.
+The idd bench first held the input at VDD/2 only. At VDD - 0.3 V the filter drew 1.709 mA in the 10 MHz range and 0.500 mA in the 1 MHz range at tt, against 1.6 mA and 0.45 mA, and an operating-point sweep of the schematic cell over the window showed each conveyor drawing 119 µA and 33 µA more above the handover than below it. The first cell sent the whole diverted tail into the diode MSD, mirrored it through MSC into MSP and returned it to the folds through MSL and MSR. Above the handover each conveyor therefore drew one tail current into MSD, a second through MSP and a third, less a tenth, through the fold sources for the n pair. Below the handover the p pair's tail ends in the fold sinks and costs nothing extra.
 
 The tail that the switch diverts must end in the fold sinks as the p pair's does, and only the n pair's own tail may be added. Four attempts were run at tt, with block runs of the schematic cell and with whole-filter decks on the schematic or the extracted cell, as each item names.
 
-1. The switch was split into three devices at TP, two of them into the folds and a ninth into MSD. The supply step fell to 49 µA and 13 µA, but the offset at VDD - 0.3 V over 120 seeds rose from 2.24 mV to 2.66 mV at one sigma, because the 0.5 µm switch halves now set the split. Not kept.
+1. The switch was split into three devices at TP, two of them into the folds and a ninth into MSD. The supply step fell to 49 µA and 13 µA, but the offset at VDD - 0.3 V rose from 2.24 mV to 2.66 mV at one sigma (the ccii_offset block deck on the schematic, run over 120 seeds), because the 0.5 µm switch halves now set the split. Not kept.
 2. The switch was kept, and a common-gate split of 4 µm devices with their gates on VSS was placed below it, with a seventeenth of the tail sensed for the n pair and the split's wells on SWD. The whole filter, with that cell's schematic netlist in the idd deck, then found no operating point at 0.3 V in the 10 MHz range (Newton iteration, gmin and source stepping and the transient fallback all failed). With the wells on VDD it still failed there, and a keep-alive of 1 µA into SWD made it converge.
 3. With a seventeenth sensed, the n pair's tail reached 26 µA 40 ns after a step from 2.0 V to 3.0 V, against 37 µA in the first cell, and settle10 on the extracted cell (`signoff sim`) read 299.3 ns at tt against 286.7 ns. A sixth brought the follower step of a schematic block deck back from 285 ns to 277 ns to 1 mV (first cell 275 ns).
-4. Without the keep-alive, the sixth split reached every operating point of the stability and idd decks at the five corners with three option sets (180 in all, schematic netlist of the cell), but mismatch sample 14 of the offset run found no operating point in the 1 MHz range on the extracted cell. The same draws with the keep-alive added converged by Newton iteration.
+4. Without the keep-alive, the sixth split reached every operating point of operating-point copies of the stability and idd decks at the five corners with three option sets (180 in all, schematic netlist of the cell), but mismatch sample 14 of the offset run found no operating point in the 1 MHz range on the extracted cell. The same draws with the keep-alive added converged by Newton iteration.
 
 The cell now has the sixth split and the keep-alive MSK. MSK's 1 µA flows through the split into the folds, so the fold sinks are 1.5 % wider, which keeps the class-AB branch current and the idle current where they were. The return mirror carries only the sensed sixth, and MSL and MSR are twice MSP less 5 %. Below the handover MSK's sixth gives the n pair a tail of about 1 µA, which it did not have before. At VDD/2 that raises the conveyor's bandwidth by about 5 % and the filter's cutoff by about 3 % (9.86 MHz to 10.18 MHz at tt), and the 1 MHz gain margin of conveyor 3 at ff_cold moved from 9.23 dB to 9.38 dB over the three levels to 8.75 dB to 9.61 dB, lowest at VDD/2.
 
